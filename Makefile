@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------
+# Makefile  netlists, sequencer image, benches and sign-off
+# ---------------------------------------------------------------
+
+CELLS   := ota feedback bias_mirror boost_leg common_mode
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+SCHEMATICS := $(CELLS:%=cells/%.sch)
+NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+COSIM      := build/rtl/wake_sequencer_cosim.vvp
+
+.PHONY: all schematics netlist rtl function test pytest signoff clean
+.SECONDARY: $(SCHEMATICS) $(CELLS:%=cells/%.sym)
+
+all: function
+
+# leaf schematics from their hand-written sources
+schematics: $(SCHEMATICS)
+
+cells/%.sch cells/%.sym: cells/%.net tools/leaf_schematic.py
+	$(PYTHON) tools/leaf_schematic.py $<
+
+# xschem netlists
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(@D)
+	$(PYTHON) tools/leaf_schematic.py --netlist $< -o $(@D)
+
+# sequencer image for d_cosim
+rtl: $(COSIM)
+
+$(COSIM): rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s wake_sequencer_cosim -o $@ $^ \
+	  $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2>&1 | { grep -v 'sorry: ifnone' || true; }
+	@test -s $@
+
+# whole channel at typical, transimpedance at 1 MHz
+function: netlist rtl
+	$(SIGNOFF) sim signoff/channel.toml function --corner tt --samples 0
+
+# project tests, then sign-off of every configuration
+test: pytest signoff
+
+pytest: netlist rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist rtl
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+clean:
+	rm -rf build

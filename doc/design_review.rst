@@ -1,0 +1,133 @@
+=============================
+Channel design review
+=============================
+
+1. Scope
+========
+
+The plan of the channel was reviewed before design by reviewers who saw only
+the specification and the plan. Each finding below names the case that fails,
+its severity, the fix taken into the design, and the bench that shows it.
+Figures in the failing cases are hand estimates from the review. Where a bench
+has run, the result is in the README's table of results and in section 3.
+
+2. Findings
+===========
+
+The findings of the first review of the plan are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 12 26 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - vcm returns from sleep only through its noise filter
+     - The vcm divider is open in sleep. A filter sized for noise is still
+       15 to 54 mV short when the reset is released near 8 us, which leaves
+       about 11 mV at tt and 24 to 47 mV at the slow corners 20 us after
+       wake, against 5 mV.
+     - Fails wake at every corner
+     - A bypass switch across the filter resistor, driven by reset, so the
+       5 pF filter capacitor charges through the 50 kOhm divider alone. The
+       filter resistor (1 MOhm) is sized for active noise only.
+     - wake (vcm_release_error_mv, settle_error_mv), noise
+   * - 2
+     - The sleep clock and the sleep current of the logic
+     - A clock gated in sleep never lets a synchronizer see sleep fall, so
+       the channel never wakes. A synchronizer on the free clock costs 0.56
+       to 1.07 uA at 1.32 V and 70 C, beyond 1 uA with the analog leakage.
+     - Fails supply_sleep on silicon, unseen in simulation
+     - One kit clock gate enabled by not sleep and not ACTIVE. Sleep sets the
+       state and both synchronizing flops asynchronously, and every output
+       comes from a flop.
+     - wake at tt (the channel wakes), the sequencer RTL testbench. The sleep
+       figure leaves the logic out until the gate-level sequencer runs in the
+       supply bench (listed in signoff/pending).
+   * - 3
+     - The wake figure has no DC point of its own
+     - An operating point in sleep, or a reference from another sample,
+       differs by N times the OTA offset (sigma near 7.5 mV) and hides the
+       release injection and the DC input current.
+     - wake and wake_mismatch judged wrongly
+     - The wake deck solves an operating point with pd, reset and boost held
+       at their ACTIVE levels by a bench-side selector, then switches the
+       selector with alterparam and runs the transient in the same sample.
+     - wake, wake_mismatch (out_dc and settle_error_mv in each sample)
+   * - 4
+     - Off boost switches leak into the generator nodes
+     - At ff_hot fifteen open switches with VGS near 0 leak 30 to 500 pA into
+       gen1 and gen2, so Req falls to 70 to 105 MOhm.
+     - Fails req at ff_hot
+     - The boost leg steers each branch into vdd when boost is low, so the
+       gen-side switch sees a reverse gate voltage and the mirror never turns
+       off.
+     - req (boost_off1_pa, boost_off2_pa, req_mohm) at every corner
+   * - 5
+     - Operating-point benches cannot reach ACTIVE through the sequencer
+     - An AC, DC or noise analysis solves its operating point without clock
+       edges, so a sequencer would leave the channel asleep.
+     - tz_band, req, noise and stability unreachable
+     - The channel has pd, reset and boost as pins. The ac, req, noise, thd
+       and stability decks hold them through 1 kOhm and print out at the
+       operating point.
+     - ac, req, noise, stability (out_op at every corner)
+   * - 6
+     - Headroom of the gen1 sink at ss_cold
+     - At ss_cold vp rests at 0.54 V and the cascoded 2 nA sink keeps 10 to
+       80 mV of margin, which the +2 nA end of the sweep and the signal use
+       up, so the I-V curve turns one-sided.
+     - Collapses the I-V curve, risks the leak rows and req
+     - Replicas are 12 fingers of their device (low VSG), and the sinks are
+       single long thick-oxide devices that need only 4 Ut of drain voltage.
+       See design note 2.
+     - req (sink_headroom_mv at plus and minus 2 nA) at every corner
+   * - 7
+     - The Req formula against the reference chip and the model limits
+     - The reference chip measured about four times the formula, and a
+       narrow PMOS shifts its threshold against a wide replica at ss and ff.
+     - req at every corner
+     - N and the replica ratio were set from a transistor sweep of the
+       feedback cell at tt, ss_cold, ss_hot and ff_hot. The sweep found the
+       formula close on this kit (6.6 MOhm per unit against 6.5 MOhm), so
+       N = 4 and 12 replica fingers of 1 um by 2 um give about 310 MOhm.
+     - req at every corner, req_mismatch
+   * - 8
+     - Real feedback factor and the generator capacitor
+     - The plan took beta as 0.25, which hid finding 1, and a 1 pF generator
+       capacitor makes the generator time constant about 17 us.
+     - Budgets contradicted each other
+     - The budgets use a noise gain of 3.1 to 3.7, and no generator
+       capacitor is added beyond the replica gates and wiring.
+     - stability (both states), noise, wake
+
+The case of a second review of the plan is listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 12 26 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The assembled channel is never laid out
+     - Each leaf is drawn and extracted alone while the hand-written top
+       level joins them with ideal wires. A 2 fF coupling from the reset wire
+       to in puts 2.4 fC on Cf at release, 4.8 mV at out, which with the
+       budgeted 1.2 mV passes the 5 mV wake limit while no simulated netlist
+       holds that wire.
+     - Can fail wake on silicon, unseen in simulation
+     - Not built yet. The channel is laid out whole (leaves, control cells
+       and their wiring), clean in DRC and LVS, and the channel benches run
+       on that extraction with its coupling. The reset and reset_b wires
+       must stay clear of in and vp. Listed in signoff/pending.
+     - Not run yet (layout)
