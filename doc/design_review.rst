@@ -55,9 +55,12 @@ The findings of the first review of the plan are listed in the following table.
        differs by N times the OTA offset (sigma near 7.5 mV) and hides the
        release injection and the DC input current.
      - wake and wake_mismatch judged wrongly
-     - The wake deck solves an operating point with pd, reset and boost held
-       at their ACTIVE levels by a bench-side selector, then switches the
-       selector with alterparam and runs the transient in the same sample.
+     - The wake deck holds pd, reset and boost at their ACTIVE levels by a
+       bench-side switch selector for the operating point of its transient,
+       then hands them to the sequencer, so the reference comes from the same
+       run and sample. Icarus runs only once in an ngspice process, so the
+       planned alterparam and second analysis could not be used (design note
+       6).
      - wake, wake_mismatch (out_dc and settle_error_mv in each sample)
    * - 4
      - Off boost switches leak into the generator nodes
