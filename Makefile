@@ -11,7 +11,7 @@ SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 COSIM      := build/rtl/wake_sequencer_cosim.vvp
 
-.PHONY: all schematics netlist rtl function test pytest signoff clean
+.PHONY: all schematics netlist rtl function test pytest signoff crossings clean
 .SECONDARY: $(SCHEMATICS) $(CELLS:%=cells/%.sym)
 
 all: function
@@ -53,6 +53,22 @@ signoff: netlist rtl
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config; \
 	done
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+CROSSING_BENCHES := stability req ac noise wake
+CROSSING_CORNERS := tt_passives_wcs tt_passives_bcs ss_passives_bcs ff_passives_wcs
+CROSSING_SUPPLIES := ff_hot:vdd=1.08 ff_hot:temp=0 ss_cold:vdd=1.32 ss_hot:vdd=1.32
+
+crossings: netlist rtl
+	@mkdir -p build/crossings
+	@set -e; for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 | head -1; \
+	  done; \
+	  for point in $(CROSSING_SUPPLIES); do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $${point%%:*} --at $${point#*:} --samples 0 | head -1; \
+	  done; \
+	done | tee build/crossings/summary.txt
 
 clean:
 	rm -rf build

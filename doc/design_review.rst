@@ -36,7 +36,8 @@ The findings of the first review of the plan are listed in the following table.
      - A bypass switch across the filter resistor, driven by reset, so the
        5 pF filter capacitor charges through the 50 kOhm divider alone. The
        filter resistor (1 MOhm) is sized for active noise only.
-     - wake (vcm_release_error_mv, settle_error_mv), noise
+     - wake (vcm_release_error_mv, settle_error_mv), wake_from_rails
+       (vcm held at either rail until sleep falls), noise
    * - 2
      - The sleep clock and the sleep current of the logic
      - A clock gated in sleep never lets a synchronizer see sleep fall, so

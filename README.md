@@ -93,6 +93,7 @@ at ss_cold and ss_hot) is given.
 | function | at most 1.5 dB | 0.88 dB | ss_hot | schematic |
 | stability, phase margin | at least 45 deg | 84 deg | ff_hot | schematic |
 | stability_reset | at least 45 deg | 84 deg | ff_hot | schematic |
+| wake_from_rails (own row), vcm at 0 or vdd when sleep falls | at most 5 mV | 0.25 mV at tt | tt | schematic, `signoff sim ... wake_rails --corner tt` |
 | thd (stretch), 0.4 Vpp at 1 MHz | at most -40 dB | -75.9 dB | ss_cold | schematic |
 | model_agree, leak_headroom, leak_thd | | not measured | | no model yet |
 | sequencer_bench, sequencer_reset, flow rows | | not measured | | not built yet |
@@ -102,6 +103,30 @@ The transimpedance deviation at the slow and fast corners is mostly the
 sequencer in d_cosim, which draws nothing from vdd, so it leaves the logic out
 and includes 60 nA that the boost leg steers into vdd. What is not met or not
 built is listed in `signoff/pending`.
+
+The row wake_from_rails is the project's own (review finding 1): a bench
+switch holds the vcm filter at 0 V or at vdd through the sleep, as a long
+sleep may leave it, and lets go as sleep falls. Its worst over the corners is
+in the table that `signoff run` prints; the figure above is from one run at
+tt.
+
+### Crossings of the ranges
+
+`make crossings` runs the shortest bench of each block (stability, req, ac,
+noise, wake) outside CI at corners where the ranges cross: the passives at
+wcs and bcs against tt, ss at 1.08 V and 0 C, and ff at 1.32 V and 70 C
+(`benches/crossings.toml`), and the corners of the specification at the other
+end of the supply or temperature range. Its last run, on the schematic, met
+every row:
+
+| Figure | Worst | Where |
+|---|---|---|
+| phase margin, active and reset | 84.4 deg | ff_hot at 1.08 V |
+| Req at 2 nA | 280.8 to 350.2 MOhm | ff_hot at 0 C, ss_hot at 1.32 V |
+| sink headroom | 146 mV | ss, passives bcs, 1.08 V, 0 C |
+| tz_band deviation | 0.88 dB | ff, passives wcs, 1.32 V, 70 C |
+| input noise at 1 MHz | 87.6 fA/rtHz | ff_hot at 1.08 V |
+| wake error 20 us after sleep falls | 0.98 mV | ff_hot at 1.08 V |
 
 ## 4. Use
 
