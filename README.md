@@ -46,6 +46,13 @@ The leaves are listed in the following table. Each is an xschem schematic in
 | boost_leg | two thick-oxide 15 x I_B mirrors steered into gen1 and gen2 or into vdd |
 | common_mode | rppd divider with sleep switches, tap vcm_ret, 1 MOhm and 5 pF filter to vcm, bypass switch |
 
+Every MOS device carries its junction areas and perimeters as the kit's
+pre-layout estimate: the kit's subcircuit computes as, ad, ps and pd from w
+and ng when the schematic leaves them at 0, with the diffusion lengths of the
+kit's own device layout. The estimated wire loads on in, out, vp, gen1, gen2,
+vcm, vcm_ret and the OTA's inner nodes are capacitors to vss marked as wire
+load estimates beside the device.
+
 ## 2. Pins
 
 The pins of `channel` and of the sequencer are given in the next table.
