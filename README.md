@@ -100,7 +100,7 @@ at ss_cold and ss_hot) is given.
 | function | at most 1.5 dB | 0.88 dB | ss_hot | schematic |
 | stability, phase margin | at least 45 deg | 84 deg | ff_hot | schematic |
 | stability_reset | at least 45 deg | 84 deg | ff_hot | schematic |
-| wake_from_rails (own row), vcm at 0 or vdd when sleep falls | at most 5 mV | 0.25 mV at tt | tt | schematic, `signoff sim ... wake_rails --corner tt` |
+| wake_from_rails (own row), vcm at 0 or vdd when sleep falls | at most 5 mV | 0.51 mV | ff_hot, vcm at vdd | schematic |
 | thd (stretch), 0.4 Vpp at 1 MHz | at most -40 dB | -75.9 dB | ss_cold | schematic |
 | model_agree, leak_headroom, leak_thd | | not measured | | no model yet |
 | sequencer_bench, sequencer_reset, flow rows | | not measured | | not built yet |
@@ -113,9 +113,7 @@ built is listed in `signoff/pending`.
 
 The row wake_from_rails is the project's own (review finding 1): a bench
 switch holds the vcm filter at 0 V or at vdd through the sleep, as a long
-sleep may leave it, and lets go as sleep falls. Its worst over the corners is
-in the table that `signoff run` prints; the figure above is from one run at
-tt.
+sleep may leave it, and lets go as sleep falls.
 
 ### Crossings of the ranges
 
