@@ -128,10 +128,13 @@ The case of a second review of the plan is listed in the next table.
        level joins them with ideal wires. A 2 fF coupling from the reset wire
        to in puts 2.4 fC on Cf at release, 4.8 mV at out, which with the
        budgeted 1.2 mV passes the 5 mV wake limit while no simulated netlist
-       holds that wire.
+       holds that wire. The case holds: a scratch run of the wake bench with
+       2 fF added from the inner reset wire (rs_i) to in gave 4.1 mV at tt
+       (0.25 mV without it) and 5.8 mV at ff_hot.
      - Can fail wake on silicon, unseen in simulation
      - Not built yet. The channel is laid out whole (leaves, control cells
        and their wiring), clean in DRC and LVS, and the channel benches run
        on that extraction with its coupling. The reset and reset_b wires
-       must stay clear of in and vp. Listed in signoff/pending.
+       must be shielded from in and vp. Listed in signoff/pending
+       (layout_top).
      - Not run yet (layout)
