@@ -54,21 +54,22 @@ signoff: netlist rtl
 	  $(SIGNOFF) run $$config; \
 	done
 
-# shortest bench of each block at the crossings of the ranges, outside CI
+# shortest bench of each block at the crossings of the ranges, outside CI;
+# a point is a corner of benches/crossings.toml, with :NAME=VALUE to move it
 CROSSING_BENCHES := stability req ac noise wake
-CROSSING_CORNERS := tt_passives_wcs tt_passives_bcs ss_passives_bcs ff_passives_wcs
-CROSSING_SUPPLIES := ff_hot:vdd=1.08 ff_hot:temp=0 ss_cold:vdd=1.32 ss_hot:vdd=1.32
+CROSSING_POINTS  := tt_passives_wcs tt_passives_bcs ss_passives_bcs ff_passives_wcs \
+                    ff_hot:vdd=1.08 ff_hot:temp=0 ss_cold:vdd=1.32 ss_hot:vdd=1.32
 
 crossings: netlist rtl
 	@mkdir -p build/crossings
-	@set -e; for bench in $(CROSSING_BENCHES); do \
-	  for corner in $(CROSSING_CORNERS); do \
-	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 | head -1; \
+	@rm -f build/crossings/summary.txt
+	@failed=0; for bench in $(CROSSING_BENCHES); do \
+	  for point in $(CROSSING_POINTS); do \
+	    case $$point in *:*) at="--at $${point#*:}" ;; *) at="" ;; esac; \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $${point%%:*} $$at --samples 0 \
+	      >> build/crossings/summary.txt || failed=1; \
 	  done; \
-	  for point in $(CROSSING_SUPPLIES); do \
-	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $${point%%:*} --at $${point#*:} --samples 0 | head -1; \
-	  done; \
-	done | tee build/crossings/summary.txt
+	done; cat build/crossings/summary.txt; exit $$failed
 
 clean:
 	rm -rf build
