@@ -22,7 +22,7 @@ sink carry about six times I_B.
 The mirror now uses sg13_hv_nmos of 4 um by 8 um, whose VGS at 2 nA is 0.34
 to 0.53 V over the corners, and the cascodes are gone. A single long sink
 needs only 4 Ut of drain voltage, which also answers review finding 6. The
-req bench gives 283 to 353 MOhm over the four corners and a sink headroom of
+req bench then gave 283 to 353 MOhm over the four corners and a sink headroom of
 146 mV at ss_cold.
 
 2. OTA bias line left open

@@ -121,8 +121,9 @@ sleep may leave it, and lets go as sleep falls.
 noise, wake) outside CI at corners where the ranges cross: the passives at
 wcs and bcs against tt, ss at 1.08 V and 0 C, and ff at 1.32 V and 70 C
 (`benches/crossings.toml`), and the corners of the specification at the other
-end of the supply or temperature range. Its last run, on the schematic, met
-every row:
+end of the supply or temperature range. It writes every run's output to
+`build/crossings/summary.txt` and fails if any run fails. Its last run, on
+the schematic, met every row:
 
 | Figure | Worst | Where |
 |---|---|---|
@@ -160,5 +161,6 @@ at SIGNOFF OPEN now.
 The flow runs on ngspice 45 with the OSDI models of the IHP SG13G2 PDK under
 $PDK_ROOT, xschem, Icarus Verilog 13 (with ngspice's ivlng co-simulation
 library), Yosys with read_slang, Verilator, GNU make and patch, and Python 3
-with numpy and pytest. `.ci/run` installs the Python packages and checks that
-the rest is present.
+with numpy and pytest. `.ci/run` installs make, patch and Python's venv
+module from the distribution, numpy and pytest into a virtual environment
+under `build/`, and checks that the rest is present.
