@@ -7,11 +7,14 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 COSIM      := build/rtl/wake_sequencer_cosim.vvp
+LAYOUTS    := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: all schematics netlist rtl function test pytest signoff crossings clean
+.PHONY: all schematics netlist rtl layout function test pytest signoff crossings clean
 .SECONDARY: $(SCHEMATICS) $(CELLS:%=cells/%.sym)
 
 all: function
@@ -28,6 +31,17 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D)
 	$(PYTHON) tools/leaf_schematic.py --netlist $< -o $(@D)
+
+# leaf layouts from their Magic scripts; the marker step runs on every GDS
+# because Magic leaves EXTBlock off the rppd devices
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/$*.log; echo "$<: no GDS written" >&2; exit 1; }
+	$(PYTHON) tools/add_extblock.py $@
 
 # sequencer image for d_cosim
 rtl: $(COSIM)

@@ -1,0 +1,59 @@
+# ---------------------------------------------------------------
+# common.tcl  drawing helpers shared by the cell scripts
+# ---------------------------------------------------------------
+# Coordinates are in microns. Magic runs in build/layout, where finish_cell
+# writes CELL.gds and the .mag files of the cell and its generated devices.
+
+drc off
+snap internal
+units microns
+box 0um 0um 0um 0um
+
+proc start_cell {name} {
+    cellname rename (UNNAMED) $name
+    load $name
+    box 0um 0um 0um 0um
+}
+
+# rectangle of one layer
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# kit device, placed with the lower left of its bounding box at x y
+proc device {name type x y args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$type $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1
+    move e [expr {$x - $x1}]um
+    move n [expr {$y - $y1}]um
+    set placed [box values]
+    select clear
+    return $placed
+}
+
+# port label on a drawn rectangle of the top cell
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name FreeSans 0.2 0 0 0 c $layer
+    port make
+}
+
+# port order of the schematic
+proc port_order {names} {
+    set index 1
+    foreach name $names {
+        port $name index $index
+        incr index
+    }
+}
+
+proc finish_cell {name} {
+    select top cell
+    writeall force
+    gds write $name.gds
+    quit -noprompt
+}
