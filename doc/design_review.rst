@@ -138,3 +138,76 @@ The case of a second review of the plan is listed in the next table.
        must be shielded from in and vp. Listed in signoff/pending
        (layout_top).
      - Not run yet (layout)
+
+The findings of the review of the drawn channel and the model are listed in
+the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 12 26 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The wiring between the leaves must be in the simulated netlist
+     - gen1 and gen2 join three leaves, in joins the pin, the OTA and the
+       feedback cell, and the control lines reach every leaf, so these
+       wires exist only in the top cell. Leaf extractions joined by ideal
+       wires miss 10 to 25 um of Metal2 beside in at minimum space (about
+       2 fF, 5.9 mV of wake error at ff_hot).
+     - Wake, noise and function judged without the top-level wires
+     - signoff/channel.toml lists ``channel`` with the layout of the whole
+       drawn channel, so every deck that instantiates it runs on its flat
+       extraction. The leaves keep layouts of their own for the stability
+       deck's probed copy. in, vp, gen1 and gen2 stay inside the leaves
+       where they can, and the coupling from each control line to them is
+       printed from the extraction.
+     - Every row of signoff/channel.toml on the extraction of ``channel``;
+       coupling figures in the README
+   * - 11
+     - The model's Cf and input capacitance must follow the corner
+     - cap_cmim is 10 % larger at wcs and 10 % smaller at bcs, so a model
+       with a fixed 500 fF is 0.83 dB and 0.92 dB from the transistors at
+       1 MHz, against 0.5 dB.
+     - Fails model_agree at three corners
+     - The model bench takes Cf (from the transimpedance at 100 kHz) and the
+       input capacitance from its own AC run at each corner.
+     - model_agree at every corner (the model is not built yet and is
+       listed in signoff/pending)
+   * - 12
+     - A divider fault that moves only the model's Req fails no row
+     - At 1 MHz the pseudo-resistor moves the transimpedance by about
+       1e-5 dB when Req halves, and R1 and R2 swapped (N = 2.33) still
+       gives 131 to 245 MOhm, inside the req window.
+     - The model-moving fault is never caught
+     - The planted divider slip must leave the window (R1 one tenth as long,
+       N = 1.3), aimed at spec:req, with the model printing its own Req.
+     - The divider fault, which comes with the model (listed in
+       signoff/pending as fault_divider)
+   * - 13
+     - Cf has in on its bottom plate
+     - The first pin of cap_cmim is the top plate, so ``XCF out in`` puts in
+       on the Metal5 bottom plate. A reset line crossing under it couples
+       1.8 fF on Metal4 (5.3 mV at release at ff_hot).
+     - Up to 5.3 mV of wake error from one crossing line
+     - ``XCF in out``: in on the top plate, out on the Metal5 bottom plate,
+       which shields in from below. Nothing that switches runs under Cf.
+     - LVS of feedback (top plate first); wake and wake_mismatch on the
+       extraction
+   * - 14
+     - The model's I-V curve and output limits for the 2 nA leakage rows
+     - At 2 nA the pseudo-resistor holds about 75 mV and the 0.4 Vpp output
+       adds plus and minus 50 mV across it. A curve taken over plus and
+       minus 2 nA clamps or extrapolates linearly and misses the
+       rectification (about 70 mV of shift), and the output limits are not
+       given by an operating point.
+     - leak_headroom and leak_thd meaningless
+     - The model bench sweeps the input current until the device voltage
+       covers plus and minus 150 mV, and takes the output limits from a DC
+       sweep of the output stage into its load.
+     - leak_headroom and leak_thd at every corner (the model is not built
+       yet and is listed in signoff/pending)
