@@ -29,9 +29,7 @@ op
 let out_op = v(out)
 let gen1_op = v(x1.gen1)
 let gen2_op = v(x1.gen2)
-let boost_off1_pa = 1e12 * @n.x1.xbst.xg1.nsg13_lv_nmos[ids]
-let boost_off2_pa = 1e12 * @n.x1.xbst.xg2.nsg13_lv_nmos[ids]
-print out_op gen1_op gen2_op boost_off1_pa boost_off2_pa
+print out_op gen1_op gen2_op
 
 * slope over plus and minus 20 pA
 dc iin -20p 20p 20p

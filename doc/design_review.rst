@@ -71,7 +71,9 @@ The findings of the first review of the plan are listed in the following table.
      - The boost leg steers each branch into vdd when boost is low, so the
        gen-side switch sees a reverse gate voltage and the mirror never turns
        off.
-     - req (boost_off1_pa, boost_off2_pa, req_mohm) at every corner
+     - boost_off (off-current into gen1 and gen2 with the nodes held at the
+       rest voltage of a bench replica and 100 mV either side, on the drawn
+       leaves) and req (req_mohm) at every corner
    * - 5
      - Operating-point benches cannot reach ACTIVE through the sequencer
      - An AC, DC or noise analysis solves its operating point without clock
