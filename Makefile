@@ -12,9 +12,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 COSIM      := build/rtl/wake_sequencer_cosim.vvp
-LAYOUTS    := $(CELLS:%=build/layout/%.gds)
+LAYOUTS    := $(CELLS:%=build/layout/%.gds) build/layout/channel.gds
 
-.PHONY: all schematics netlist rtl layout function test pytest signoff crossings clean
+.PHONY: all schematics netlist rtl layout rules function test pytest signoff crossings mismatch clean
 .SECONDARY: $(SCHEMATICS) $(CELLS:%=cells/%.sym)
 
 all: function
@@ -43,6 +43,12 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "$<: no GDS written" >&2; exit 1; }
 	$(PYTHON) tools/add_extblock.py $@
 
+build/layout/channel.gds: $(CELLS:%=build/layout/%.gds)
+
+# the two rules that the project measures itself on the drawn channel
+rules: build/layout/channel.gds
+	$(PYTHON) tools/rule_check.py $< --cell channel
+
 # sequencer image for d_cosim
 rtl: $(COSIM)
 
@@ -57,12 +63,12 @@ function: netlist rtl
 	$(SIGNOFF) sim signoff/channel.toml function --corner tt --samples 0
 
 # project tests, then sign-off of every configuration
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: netlist rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config; \
@@ -84,6 +90,18 @@ crossings: netlist rtl
 	      >> build/crossings/summary.txt || failed=1; \
 	  done; \
 	done; cat build/crossings/summary.txt; exit $$failed
+
+# Req of the extracted channel over 300 fixed-seed mismatch samples, outside CI
+MISMATCH_CORNERS := ss_cold ss_hot
+
+mismatch: netlist rtl layout
+	@mkdir -p build/mismatch
+	@failed=0; for corner in $(MISMATCH_CORNERS); do \
+	  $(SIGNOFF) sim signoff/channel.toml req --corner $$corner --samples 300 \
+	    > build/mismatch/req_$$corner.txt 2>&1 || failed=1; \
+	  cp build/signoff/channel.sim.req/spec/values.csv build/mismatch/req_$$corner.csv 2>/dev/null || failed=1; \
+	done; \
+	$(PYTHON) tools/spread.py req_mohm build/mismatch/req_*.csv || failed=1; exit $$failed
 
 clean:
 	rm -rf build
