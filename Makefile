@@ -99,9 +99,9 @@ mismatch: netlist rtl layout
 	@failed=0; for corner in $(MISMATCH_CORNERS); do \
 	  $(SIGNOFF) sim signoff/channel.toml req --corner $$corner --samples 300 \
 	    > build/mismatch/req_$$corner.txt 2>&1 || failed=1; \
-	  cp build/signoff/channel.sim.req/spec/values.csv build/mismatch/req_$$corner.csv 2>/dev/null || failed=1; \
-	done; \
-	$(PYTHON) tools/spread.py req_mohm build/mismatch/req_*.csv || failed=1; exit $$failed
+	  cp build/signoff/channel.sim.req/spec/values.csv build/mismatch/req_$$corner.csv || failed=1; \
+	  $(PYTHON) tools/spread.py req build/mismatch/req_$$corner.csv || failed=1; \
+	done; exit $$failed
 
 clean:
 	rm -rf build
