@@ -31,20 +31,6 @@ proc tap_column {x y1 y2} {
     rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
 }
 
-# Metal1 to Metal2 landing, via1 in the middle
-proc via1_pad {x y} {
-    rect metal1 [expr {$x - 0.25}] [expr {$y - 0.17}] [expr {$x + 0.25}] [expr {$y + 0.17}]
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.17}] [expr {$x + 0.25}] [expr {$y + 0.17}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# Metal2 to Metal3 landing, via2 in the middle
-proc via2_pad {x y} {
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # substrate and well ties
 proc ptap {x1 y1 x2 y2} {
     rect psubdiff $x1 $y1 $x2 $y2
@@ -278,9 +264,9 @@ rect via2 47.33 [expr {$y_bias + 2.65}] 47.57 [expr {$y_bias + 3.05}]
 set m5_last [column $x_m5 $b_pitch 18]
 rect metal1 [column $x_m7 $b_pitch 30] $strip_lo [column $x_m5 $b_pitch 0] $strip_hi
 rect metal1 $m5_last $strip_lo 74.1 [expr {$y_bias + 2.65}]
-rect metal2 73.75 [expr {$y_bias + 2.25}] 74.1 [expr {$y_bias + 3.2}]
+rect metal2 73.75 [expr {$y_bias + 2.25}] 74.1 [expr {$y_bias + 3.6}]
 rect via1 73.8 [expr {$y_bias + 2.33}] 74.05 [expr {$y_bias + 2.57}]
-rect metal2 73.75 [expr {$y_bias + 2.9}] $width [expr {$y_bias + 3.2}]
+rect metal2 73.75 [expr {$y_bias + 3.3}] $width [expr {$y_bias + 3.6}]
 
 # XMS2 parks out at vss in sleep
 set x_ms2 74.4
@@ -300,7 +286,8 @@ ptap 3.4 [expr {$y_bias - 1.4}] 76.0 [expr {$y_bias - 0.8}]
 # ---------------------------------------------------------------
 # Four equal units of 16.47 um replace one 33 um plate (1.638 pF both).
 # Bottom plates (out) join on Metal5 across the gaps, top plates (nz)
-# on TopMetal1; nz comes down in the middle gap beside Rz.
+# on TopMetal1, and nz comes down in the middle gap beside Rz. Metal4
+# is used only inside this block.
 set cap_side 16.47
 set cap_size 17.67
 set cap_x {5.0 24.67 50.0 69.67}
@@ -390,9 +377,9 @@ rect via2 100.35 [expr {$y_p + 1.3}] 100.65 [expr {$y_p + 1.6}]
 # pd to XMS2, nbias to the gate strips
 rect via2 [expr {$east_pin + 0.2}] [expr {$y_bias + 2.3}] [expr {$width - 0.2}] [expr {$y_bias + 2.6}]
 pin pd metal3 $east_pin [expr {$y_bias + 2.1}] $width [expr {$y_bias + 2.65}]
-rect metal2 $east_pin [expr {$y_bias + 2.9}] $width [expr {$y_bias + 3.4}]
-rect via2 [expr {$east_pin + 0.2}] [expr {$y_bias + 2.95}] [expr {$width - 0.2}] [expr {$y_bias + 3.3}]
-pin nbias metal3 $east_pin [expr {$y_bias + 2.9}] $width [expr {$y_bias + 3.45}]
+rect metal2 $east_pin [expr {$y_bias + 3.2}] $width [expr {$y_bias + 3.7}]
+rect via2 [expr {$east_pin + 0.2}] [expr {$y_bias + 3.3}] [expr {$width - 0.2}] [expr {$y_bias + 3.6}]
+pin nbias metal3 $east_pin [expr {$y_bias + 3.2}] $width [expr {$y_bias + 3.75}]
 
 # ---------------------------------------------------------------
 # vss
