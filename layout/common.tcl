@@ -23,7 +23,7 @@ proc rect {layer x1 y1 x2 y2} {
 
 # One via centred at x y with pads on both metals. Magic writes a cut only
 # where the via box holds the cut and a 5 nm border, so the box is 0.2 um.
-proc via {cut x y} {
+proc via_pad {cut x y} {
     set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
     foreach metal [dict get $metals $cut] {
         rect $metal [expr {$x - 0.155}] [expr {$y - 0.155}] [expr {$x + 0.155}] [expr {$y + 0.155}]
