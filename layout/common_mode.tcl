@@ -164,7 +164,6 @@ pin vcm metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6
 # by one TopMetal1 strap down the middle, which reaches vcm through a
 # via stack at its south end, between the Metal5 bottom plates.
 
-set units {}
 foreach {name dx dy} {xcv1 -1 0 xcv2 1 0 xcv3 -1 1 xcv4 1 1} {
     place $name cap_cmim [expr {$xc + $dx * $capx}] [expr {$ycb + $capy + $dy * $rowy}] w 28.82 l 28.82
 }
