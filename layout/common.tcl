@@ -23,10 +23,12 @@ proc rect {layer x1 y1 x2 y2} {
 
 # One via centred at x y with pads on both metals. Magic writes a cut only
 # where the via box holds the cut and a 5 nm border, so the box is 0.2 um.
+# Pads above Metal1 are 0.38 um square for the 0.144 um2 least area.
 proc via_pad {cut x y} {
     set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
     foreach metal [dict get $metals $cut] {
-        rect $metal [expr {$x - 0.155}] [expr {$y - 0.155}] [expr {$x + 0.155}] [expr {$y + 0.155}]
+        set half [expr {$metal eq "metal1" ? 0.155 : 0.19}]
+        rect $metal [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
     rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
