@@ -14,7 +14,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 COSIM      := build/rtl/wake_sequencer_cosim.vvp
 LAYOUTS    := $(CELLS:%=build/layout/%.gds) build/layout/channel.gds
 
-.PHONY: all schematics netlist rtl layout rules function test pytest signoff crossings mismatch clean
+.PHONY: all schematics netlist rtl layout rules coupling function test pytest signoff crossings mismatch clean
 .SECONDARY: $(SCHEMATICS) $(CELLS:%=cells/%.sym)
 
 all: function
@@ -49,6 +49,11 @@ build/layout/channel.gds: $(CELLS:%=build/layout/%.gds)
 rules: build/layout/channel.gds
 	$(PYTHON) tools/rule_check.py $< --cell channel
 
+# drawn coupling from the control lines to in, vp, gen1 and gen2
+coupling: netlist build/layout/channel.gds
+	$(SIGNOFF) extract signoff/channel_layout.toml channel
+	$(PYTHON) tools/coupling.py build/extracted/channel.spice
+
 # sequencer image for d_cosim
 rtl: $(COSIM)
 
@@ -63,7 +68,7 @@ function: netlist rtl
 	$(SIGNOFF) sim signoff/channel.toml function --corner tt --samples 0
 
 # project tests, then sign-off of every configuration
-test: pytest rules signoff
+test: pytest rules coupling signoff
 
 pytest: netlist rtl
 	$(PYTHON) -m pytest -q tests

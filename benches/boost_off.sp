@@ -50,10 +50,12 @@ print gen_rest_v boost_off1_pa boost_off2_pa
 dc vgen1 -0.1 0.1 0.02
 let off1 = abs(i(vgen1))
 let boost_off1_max_pa = 1e12 * vecmax(off1)
+set up_off1 = $&boost_off1_max_pa
 print boost_off1_max_pa
 dc vgen2 -0.1 0.1 0.02
 let off2 = abs(i(vgen2))
 let boost_off2_max_pa = 1e12 * vecmax(off2)
-print boost_off2_max_pa
+let boost_off_max_pa = boost_off2_max_pa > $up_off1 ? boost_off2_max_pa : $up_off1
+print boost_off2_max_pa boost_off_max_pa
 .endc
 .end

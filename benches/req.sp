@@ -5,7 +5,16 @@
 .include rig.inc
 
 vsrc src_m 0 {vdd/2}
-iin 0 in 0
+
+* One DC analysis walks the input current along a path set by vsweep, so
+* every point starts from the one before it. Separate analyses each solved
+* their first point from scratch, and on the extraction at ss that failed
+* in some mismatch samples (design note 12).
+*   vsweep 0 to 4: 0, +20 pA, -20 pA, 0
+*   vsweep 4 to 9: -2 nA, +2 nA, -2 nA
+vsweep sweep 0 0
+rsweep sweep 0 1meg
+bin 0 in i = pwl(v(sweep), 0,0, 1,20p, 3,-20p, 4,0, 5,-2n, 7,2n, 9,-2n)
 
 * control pins held ACTIVE through 1 kOhm
 vpd pd_s 0 0
@@ -21,44 +30,40 @@ x1 vdd vss in out ib ibias pd reset boost channel
 bsat sat 0 v = 4 * 8.617e-5 * (temper + 273.15)
 rsat sat 0 1meg
 
-.options gmin=1e-15 method=gear reltol=1e-5 abstol=1e-15
+* The input and pseudo-resistor nodes carry picoamperes against an abstol
+* of 1e-15 A, so Newton needs more than the default 50 iterations at a
+* sweep point and 100 at the first.
+.options gmin=1e-15 method=gear reltol=1e-5 abstol=1e-15 itl1=2000 itl2=2000
+
+* starting guess for the one solve from scratch
+.nodeset v(out)={vdd/2} v(in)={vdd/2} v(x1.vcm)={vdd/2} v(x1.vcm_ret)={vdd/2} v(x1.gen1)={vdd/2 - 0.25} v(x1.gen2)={vdd/2 - 0.25}
 
 .control
 set num_threads=1
-op
-let out_op = v(out)
-let gen1_op = v(x1.gen1)
-let gen2_op = v(x1.gen2)
+
+* steps of 1 pA to vsweep 4, then of 0.1 nA
+dc vsweep 0 9 0.05
+let out_op = v(out)[0]
+let gen1_op = v(x1.gen1)[0]
+let gen2_op = v(x1.gen2)[0]
 print out_op gen1_op gen2_op
 
 * slope over plus and minus 20 pA
-dc iin -20p 20p 20p
-let req_mohm = (v(out)[0] - v(out)[2]) / 40p / 1e6
+let req_mohm = (v(out)[60] - v(out)[20]) / 40p / 1e6
 print req_mohm
 
-* both directions over plus and minus 2 nA
-dc iin -2n 2n 0.1n
-let vhi = v(out)[0]
-let vlo = v(out)[40]
-let gmin1 = vecmin(v(x1.gen1))
-let gmin2 = vecmin(v(x1.gen2))
-set up_hi = $&vhi
-set up_lo = $&vlo
-set up_gen1 = $&gmin1
-set up_gen2 = $&gmin2
-dc iin 2n -2n -0.1n
-let out_at_plus_2na = v(out)[0]
-let out_at_minus_2na = v(out)[40]
-let step_lo = abs($up_lo - out_at_plus_2na)
-let step_hi = abs($up_hi - out_at_minus_2na)
-let hysteresis_mv = 1000 * (step_lo > step_hi ? step_lo : step_hi)
+* both directions over plus and minus 2 nA: up from index 100 to 140, down
+* from 140 to 180, crossing 0 A at 120 and 160
+let out_at_plus_2na = v(out)[140]
+let out_at_minus_2na = v(out)[180]
+let step_zero = abs(v(out)[120] - v(out)[160])
+let step_end = abs(v(out)[100] - v(out)[180])
+let hysteresis_mv = 1000 * (step_zero > step_end ? step_zero : step_end)
 print out_at_plus_2na out_at_minus_2na hysteresis_mv
 
 * sink headroom, the least generator voltage less 4 Ut of saturation
 let gen_least = vecmin(v(x1.gen1))
 let gen_least = gen_least < vecmin(v(x1.gen2)) ? gen_least : vecmin(v(x1.gen2))
-let gen_least = gen_least < $up_gen1 ? gen_least : $up_gen1
-let gen_least = gen_least < $up_gen2 ? gen_least : $up_gen2
 let sink_headroom_mv = 1000 * (gen_least - v(sat)[0])
 print sink_headroom_mv
 .endc

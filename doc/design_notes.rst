@@ -98,3 +98,69 @@ against 40.7 nV/rtHz from 4kTR (scratch run at tt). At ff_hot the replica of
 the pseudo-resistor runs at a VSG near 50 mV, under 4 Ut, so it is not fully
 saturated and the device copies about 15 % more than the width ratio. Req
 stays at 290 MOhm there.
+
+8. Via boxes that write no cut
+==============================
+
+The first wires of the top cell painted via1 as a 0.19 um box, the size of
+the cut. Magic writes a cut only where the painted box holds the cut and a
+5 nm border, so no Via1 reached the GDS. DRC passed, because nothing was
+there to check, and LVS of a scratch cell showed the net open. Every via is
+now a 0.2 um box (``via_pad`` in layout/common.tcl), with 0.38 um pads above
+Metal1, because a lone 0.31 um pad broke the 0.144 um2 least area of Metal2
+to Metal4 (M2.d, M3.d, M4.d) in the first DRC of ``channel``.
+
+9. rppd without its extraction marker
+=====================================
+
+Magic's rppd generator draws no EXTBlock (111/0), and without it the kit's
+LVS sees no resistor: in a scratch cell the rppd was "no device" and both of
+its ends were open. tools/add_extblock.py puts EXTBlock over the pSD area of
+every rppd cell after Magic has written the GDS, as the kit's own PCell draws
+it. LVS and DRC then pass.
+
+10. Top-level wiring to the control cells
+=========================================
+
+In the first LVS of ``channel``, rs_i, rs_b, bs_i and bs_b were open. Their
+Metal4 spine lines started 0.2 um above the via stacks that rise from the
+buffer and inverter outputs, while the pd lines, which pass through the row,
+met theirs. The spine lines now run through their stacks. The same run had
+Metal1 space errors (M1.b) where 0.31 um Metal1 pads of the via stacks
+reached the cells' own wiring. A via on a standard-cell pin now takes its
+Metal1 enclosure from the pin and has no Metal1 pad (``cell_via`` in
+layout/channel.tcl).
+
+11. Guard rings of the boost switches
+=====================================
+
+The boost leg's steering switches XG1, XG2, XV1 and XV2 are 0.3 um wide. With
+a guard ring of their own the ring left no room for a via to the drain, so
+they have none. The ring of the 15 x mirrors lies about 4.4 um away and ties
+the substrate there, and the kit's DRC and the project's LU.b measurement
+pass.
+
+12. Req sweep on the extraction
+===============================
+
+The first ``signoff run`` on the extraction of ``channel`` failed req at
+ss_cold (-5549 MOhm) and at ss_hot, and in 4 of 60 mismatch samples. Each DC
+analysis of the req deck solved its first point from scratch, and there
+gmin and source stepping failed, with singular-matrix warnings at the joints
+of the rppd unit chains of the divider and the vcm filter. ngspice then fell
+back to a 10 us transient operating point, far shorter than the 150 us of
+the pseudo-resistor loop, and kept an unsettled output. The schematic, with
+one rppd device for each resistor, had never shown it. Raising gmin did not
+serve: at 1e-13 S the junction gmin terms alone took Req at ss_hot from 353
+to 73 MOhm, so gmin stays at 1e-15 S.
+
+The deck now walks the input current along one path in a single DC analysis
+(0, +20 pA, -20 pA, 0, then -2 nA, +2 nA, -2 nA) by a behavioural source
+driven from a swept voltage, so only its first point, the operating point,
+starts from scratch. A nodeset on out, in, vcm, vcm_ret, gen1 and gen2 gives
+that point a starting guess, and the Newton limits are 2000 iterations, since
+the picoampere nodes need more than the default 50 at a sweep point. On the
+extraction the four corners and 30 samples at each of ss_cold and ss_hot
+then ran with no stepping failure and no fallback, and Req agreed with the
+old deck within 0.05 % where both had converged (``signoff sim`` runs of
+the req deck).

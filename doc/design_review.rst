@@ -134,12 +134,16 @@ The case of a second review of the plan is listed in the next table.
        2 fF added from the inner reset wire (rs_i) to in gave 4.1 mV at tt
        (0.25 mV without it) and 5.8 mV at ff_hot.
      - Can fail wake on silicon, unseen in simulation
-     - Not built yet. The channel is laid out whole (leaves, control cells
-       and their wiring), clean in DRC and LVS, and the channel benches run
-       on that extraction with its coupling. The reset and reset_b wires
-       must be shielded from in and vp. Listed in signoff/pending
-       (layout_top).
-     - Not run yet (layout)
+     - The channel is drawn whole (leaves, control cells and their wiring)
+       and is clean in DRC and LVS, and every bench that instantiates
+       ``channel`` runs on its flat extraction. The control lines reach the
+       leaves from a Metal4 spine on the east side, and inside the feedback
+       cell reset and reset_b come down from the north edge with a vss line
+       between them and vp. The largest drawn coupling from a control line
+       to in, vp, gen1 or gen2 is 0.057 fF (reset to in), against the
+       2 fF of the case.
+     - wake and wake_mismatch on the extraction; ``make coupling`` prints
+       the coupling from the extraction
 
 The findings of the review of the drawn channel and the model are listed in
 the next table.
