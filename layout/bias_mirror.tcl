@@ -5,15 +5,6 @@
 source ../../layout/common.tcl
 start_cell bias_mirror
 
-# kit device centred at cx cy
-proc place {name type cx cy args} {
-    lassign [device $name $type 0 0 {*}$args] x1 y1 x2 y2
-    select cell $name
-    move e [expr {$cx - ($x1 + $x2) / 2.0}]um
-    move n [expr {$cy - ($y1 + $y2) / 2.0}]um
-    select clear
-}
-
 # ---------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------
@@ -39,7 +30,7 @@ set width [expr {ceil($xpk + 2.0)}]
 
 set row {xmd1 xmn1 xmn3 xmn2 xmd2}
 for {set i 0} {$i < 5} {incr i} {
-    place [lindex $row $i] sg13_hv_nmos $cx($i) $cy w 4 l 8 nf 1 guard 1
+    centred [lindex $row $i] sg13_hv_nmos $cx($i) $cy w 4 l 8 nf 1 guard 1
 }
 
 # dummies tied off
@@ -107,10 +98,10 @@ pin vss metal3 [expr {$x - 4.0}] 0 [expr {$x + 4.0}] [expr {$cy - 2.9}]
 # taken up here instead, drains and sources south and gates north.
 
 set thin {guard 1 viagate 0 viasrc 0 viadrn 0}
-place xsi sg13_lv_nmos $xsi $cy w 2 l 0.13 nf 1 {*}$thin
-place xmb sg13_lv_nmos $xmb $cy w 2 l 1 nf 1 {*}$thin
-place xsb sg13_lv_nmos $xsb $cy w 0.5 l 0.13 nf 1 {*}$thin
-place xpk sg13_lv_nmos $xpk $cy w 0.5 l 0.13 nf 1 {*}$thin
+centred xsi sg13_lv_nmos $xsi $cy w 2 l 0.13 nf 1 {*}$thin
+centred xmb sg13_lv_nmos $xmb $cy w 2 l 1 nf 1 {*}$thin
+centred xsb sg13_lv_nmos $xsb $cy w 0.5 l 0.13 nf 1 {*}$thin
+centred xpk sg13_lv_nmos $xpk $cy w 0.5 l 0.13 nf 1 {*}$thin
 
 set low  [expr {$cy - 2.35}]
 set high [expr {$cy + 2.2}]

@@ -5,15 +5,6 @@
 source ../../layout/common.tcl
 start_cell boost_leg
 
-# kit device centred at cx cy
-proc place {name type cx cy args} {
-    lassign [device $name $type 0 0 {*}$args] x1 y1 x2 y2
-    select cell $name
-    move e [expr {$cx - ($x1 + $x2) / 2.0}]um
-    move n [expr {$cy - ($y1 + $y2) / 2.0}]um
-    select clear
-}
-
 # ---------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------
@@ -50,8 +41,8 @@ set vddstrip  14.0
 # that drains rise and sources drop on Metal2 past the gate contacts.
 
 set mirror {w 5 l 4 nf 6 guard 1 viagate 0}
-place xmn1 sg13_hv_nmos $cx1 $cy {*}$mirror
-place xmn2 sg13_hv_nmos $cx2 $cy {*}$mirror
+centred xmn1 sg13_hv_nmos $cx1 $cy {*}$mirror
+centred xmn2 sg13_hv_nmos $cx2 $cy {*}$mirror
 
 foreach cx [list $cx1 $cx2] track [list $x1track $x2track] {
     # gate contacts joined
@@ -108,7 +99,7 @@ pin vss metal3 $left 0 $right [expr {$cy - 3.3}]
 
 set switch {w 0.3 l 0.5 nf 1 guard 0 viagate 0 viasrc 0 viadrn 0}
 foreach name {xg2 xg1 xv1 xv2} x [list $xg2 $xg1 $xv1 $xv2] {
-    place $name sg13_lv_nmos $x $cys {*}$switch
+    centred $name sg13_lv_nmos $x $cys {*}$switch
 
     # contact pads
     rect metal1 [expr {$x - 0.9}] [expr {$cys - 0.105}] [expr {$x - 0.295}] [expr {$cys + 0.105}]

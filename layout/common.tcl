@@ -46,6 +46,15 @@ proc device {name type x y args} {
     return $placed
 }
 
+# kit device, placed with the centre of its bounding box at cx cy
+proc centred {name type cx cy args} {
+    lassign [device $name $type 0 0 {*}$args] x1 y1 x2 y2
+    select cell $name
+    move e [expr {$cx - ($x1 + $x2) / 2.0}]um
+    move n [expr {$cy - ($y1 + $y2) / 2.0}]um
+    select clear
+}
+
 # port label on a drawn rectangle of the top cell
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2

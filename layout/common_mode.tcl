@@ -5,15 +5,6 @@
 source ../../layout/common.tcl
 start_cell common_mode
 
-# kit device centred at cx cy
-proc place {name type cx cy args} {
-    lassign [device $name $type 0 0 {*}$args] x1 y1 x2 y2
-    select cell $name
-    move e [expr {$cx - ($x1 + $x2) / 2.0}]um
-    move n [expr {$cy - ($y1 + $y2) / 2.0}]um
-    select clear
-}
-
 # Metal2 from a resistor head down or up to a Metal3 track
 proc riser {x pad track} {
     rect metal2 [expr {$x - 0.15}] [expr {min($pad, $track)}] [expr {$x + 0.15}] [expr {max($pad, $track + 0.3)}]
@@ -77,7 +68,7 @@ set rowy 30.82
 # end beside the divider.
 
 for {set q 1} {$q <= 24} {incr q} {
-    place xrf$q rppd [xq $q] $yr w 0.5 l 80 bar 0 guard 0
+    centred xrf$q rppd [xq $q] $yr w 0.5 l 80 bar 0 guard 0
 }
 
 foreach {a b} {20 22 16 18 12 14 8 10 4 6 1 2} {
@@ -109,7 +100,7 @@ foreach {a b} {1 3 5 7 9 11 13 15 17 19 21 23} {
 # the east side.
 
 for {set p 0} {$p <= 11} {incr p} {
-    place xrd$p rppd [xp $p] $yr w 1 l 77 bar 0 guard 0
+    centred xrd$p rppd [xp $p] $yr w 1 l 77 bar 0 guard 0
 }
 
 foreach {a b} {3 5 7 9} {
@@ -165,7 +156,7 @@ pin vcm metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6
 # via stack at its south end, between the Metal5 bottom plates.
 
 foreach {name dx dy} {xcv1 -1 0 xcv2 1 0 xcv3 -1 1 xcv4 1 1} {
-    place $name cap_cmim [expr {$xc + $dx * $capx}] [expr {$ycb + $capy + $dy * $rowy}] w 28.82 l 28.82
+    centred $name cap_cmim [expr {$xc + $dx * $capx}] [expr {$ycb + $capy + $dy * $rowy}] w 28.82 l 28.82
 }
 
 # top plates and the vcm stack
@@ -195,8 +186,8 @@ rect metal1 $x1 0.2 $x2 20.3
 # ---------------------------------------------------------------
 
 set thin {guard 1 viagate 0 viasrc 0 viadrn 0}
-place xsn sg13_lv_nmos $xsn $ysw w 2 l 0.13 nf 1 {*}$thin
-place xsp sg13_lv_pmos $xsp $ysw w 2.5 l 0.13 nf 2 {*}$thin
+centred xsn sg13_lv_nmos $xsn $ysw w 2 l 0.13 nf 1 {*}$thin
+centred xsp sg13_lv_pmos $xsp $ysw w 2.5 l 0.13 nf 2 {*}$thin
 
 # XSN: source to the ring, drain up to bot
 rect metal1 [expr {$xsn + 0.125}] [expr {$ysw - 0.93}] [expr {$xsn + 0.845}] [expr {$ysw + 0.93}]
@@ -239,8 +230,8 @@ pin pd metal3 [expr {$width - 1.0}] 76.9 $width 77.4
 # Bypass switches
 # ---------------------------------------------------------------
 
-place xbn sg13_lv_nmos $xbn $ybp w 1 l 0.13 nf 1 {*}$thin
-place xbp sg13_lv_pmos $xbp $ybp w 2 l 0.13 nf 1 {*}$thin
+centred xbn sg13_lv_nmos $xbn $ybp w 1 l 0.13 nf 1 {*}$thin
+centred xbp sg13_lv_pmos $xbp $ybp w 2 l 0.13 nf 1 {*}$thin
 
 # vcm_ret on the west contact, vcm on the east contact
 foreach x [list $xbn $xbp] half {0.3 0.8} {
