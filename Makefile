@@ -64,7 +64,7 @@ $(COSIM): rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv
 	@test -s $@
 
 # whole channel at typical, transimpedance at 1 MHz
-function: netlist rtl
+function: netlist rtl layout
 	$(SIGNOFF) sim signoff/channel.toml function --corner tt --samples 0
 
 # project tests, then sign-off of every configuration
