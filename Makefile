@@ -105,7 +105,7 @@ mismatch: netlist rtl layout
 	  $(SIGNOFF) sim signoff/channel.toml req --corner $$corner --samples 300 \
 	    > build/mismatch/req_$$corner.txt 2>&1 || failed=1; \
 	  cp build/signoff/channel.sim.req/spec/values.csv build/mismatch/req_$$corner.csv || failed=1; \
-	  $(PYTHON) tools/spread.py req build/mismatch/req_$$corner.csv || failed=1; \
+	  $(PYTHON) tools/spread.py req_mismatch build/mismatch/req_$$corner.csv || failed=1; \
 	done; exit $$failed
 
 clean:

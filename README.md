@@ -123,6 +123,24 @@ bench copy of replica XMP1 and 100 mV either side, with boost low, and takes
 the largest current into them. Its bench instantiates the drawn bias_mirror
 and boost_leg, because a device probe does not survive an extraction.
 
+### Mismatch margin of Req
+
+`make mismatch` runs the req bench on the extraction of channel over 300
+fixed-seed mismatch samples at each of ss_cold and ss_hot, outside CI, and
+prints the spread with `tools/spread.py`. Its last run met the window in every
+sample, as given in the following table.
+
+| Corner | Samples | Least | Greatest | Mean | Sigma |
+|---|---|---|---|---|---|
+| ss_cold | 300 | 226.2 MOhm | 362.5 MOhm | 287.4 MOhm | 25.9 MOhm (9.0 %) |
+| ss_hot | 300 | 293.8 MOhm | 423.7 MOhm | 352.9 MOhm | 24.7 MOhm (7.0 %) |
+
+The least sample sits 4.9 sigma above 100 MOhm at ss_cold. Sample 219 is the
+least at both corners. The run took 23 minutes on 8 cores. In 6 of the 301
+ss_hot runs ngspice needed gmin stepping at the first point and in one
+(sample 67) its transient fallback; that sample gave the same Req, 342.55
+MOhm, when rerun alone with a higher iteration limit.
+
 ### Crossings of the ranges
 
 `make crossings` runs the shortest bench of each block (stability, req, ac,
