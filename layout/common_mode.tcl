@@ -103,25 +103,16 @@ for {set p 0} {$p <= 11} {incr p} {
     centred xrd$p rppd [xp $p] $yr w 1 l 77 bar 0 guard 0
 }
 
-foreach {a b} {3 5 7 9} {
-    riser [xp $a] $dbot $lowa
-    riser [xp $b] $dbot $lowa
-    strap [xp $a] [xp $b] $lowa
-}
-foreach {a b} {4 6 8 10} {
-    riser [xp $a] $dbot $lowb
-    riser [xp $b] $dbot $lowb
-    strap [xp $a] [xp $b] $lowb
-}
-foreach {a b} {1 3 5 7} {
-    riser [xp $a] $dtop $higha
-    riser [xp $b] $dtop $higha
-    strap [xp $a] [xp $b] $higha
-}
-foreach {a b} {2 4 6 8} {
-    riser [xp $a] $dtop $highb
-    riser [xp $b] $dtop $highb
-    strap [xp $a] [xp $b] $highb
+foreach {pairs end level} [list \
+        {3 5 7 9}  $dbot $lowa \
+        {4 6 8 10} $dbot $lowb \
+        {1 3 5 7}  $dtop $higha \
+        {2 4 6 8}  $dtop $highb] {
+    foreach {a b} $pairs {
+        riser [xp $a] $end $level
+        riser [xp $b] $end $level
+        strap [xp $a] [xp $b] $level
+    }
 }
 
 # dummies shorted along their bodies and tied to the vss bus

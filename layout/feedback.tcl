@@ -104,21 +104,15 @@ device xmp2b sg13_lv_pmos [expr {$xb + 25.74}] $rowb w 1 l 2 nf 7 guard 0 topc 1
 # one row: left group, centre device, right group
 proc row {y left right} {
     # sources to the strap below, drains up to the gate strap
-    foreach k {0 1 3 5 7} {
-        set c [column $left $k]
-        rect metal2 [expr {$c - 0.1}] [expr {$y + 0.0}] [expr {$c + 0.1}] [expr {$y + 0.4}]
-    }
-    foreach k {2 4 6} {
-        set c [column $left $k]
-        rect metal1 [expr {$c - 0.15}] [expr {$y + 1.2}] [expr {$c + 0.15}] [expr {$y + 1.5}]
-    }
-    foreach k {0 2 4 6 7} {
-        set c [column $right $k]
-        rect metal2 [expr {$c - 0.1}] [expr {$y + 0.0}] [expr {$c + 0.1}] [expr {$y + 0.4}]
-    }
-    foreach k {1 3 5} {
-        set c [column $right $k]
-        rect metal1 [expr {$c - 0.15}] [expr {$y + 1.2}] [expr {$c + 0.15}] [expr {$y + 1.5}]
+    foreach {x sources drains} [list $left {0 1 3 5 7} {2 4 6} $right {0 2 4 6 7} {1 3 5}] {
+        foreach k $sources {
+            set c [column $x $k]
+            rect metal2 [expr {$c - 0.1}] [expr {$y + 0.0}] [expr {$c + 0.1}] [expr {$y + 0.4}]
+        }
+        foreach k $drains {
+            set c [column $x $k]
+            rect metal1 [expr {$c - 0.15}] [expr {$y + 1.2}] [expr {$c + 0.15}] [expr {$y + 1.5}]
+        }
     }
 
     # dummy gates onto their outer source
