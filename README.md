@@ -137,9 +137,10 @@ sample, as given in the following table.
 
 The least sample sits 4.9 sigma above 100 MOhm at ss_cold. Sample 219 is the
 least at both corners. The run took 23 minutes on 8 cores. In 6 of the 301
-ss_hot runs ngspice needed gmin stepping at the first point and in one
-(sample 67) its transient fallback; that sample gave the same Req, 342.55
-MOhm, when rerun alone with a higher iteration limit.
+ss_hot runs a sweep point did not converge from its neighbour within the
+iteration limit and ngspice solved it again from scratch, by source stepping
+in five and by its transient fallback in one (sample 67). That sample gave
+the same Req, 342.55 MOhm, when rerun alone with a higher iteration limit.
 
 ### Crossings of the ranges
 
