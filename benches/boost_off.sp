@@ -26,14 +26,13 @@ rnbias nbias_open 0 1g
 vvp vp_rest 0 {vdd/2}
 xreplica gen_rest gen_rest vp_rest vp_rest sg13_lv_pmos w=12u l=2u ng=12
 ireplica gen_rest 0 2n
-erest1 held1 0 gen_rest 0 1
-erest2 held2 0 gen_rest 0 1
+erest held 0 gen_rest 0 1
 
 * boost low
 vboost boost 0 0
 vboostb boost_b 0 {vdd}
-vgen1 gen1 held1 0
-vgen2 gen2 held2 0
+vgen1 gen1 held 0
+vgen2 gen2 held 0
 xboost vdd vss ib gen1 gen2 boost boost_b boost_leg
 
 .options gmin=1e-15 method=gear reltol=1e-5 abstol=1e-15

@@ -13,7 +13,6 @@ vsrc src_m 0 {vdd/2}
 *   vsweep 0 to 4: 0, +20 pA, -20 pA, 0
 *   vsweep 4 to 9: -2 nA, +2 nA, -2 nA
 vsweep sweep 0 0
-rsweep sweep 0 1meg
 bin 0 in i = pwl(v(sweep), 0,0, 1,20p, 3,-20p, 4,0, 5,-2n, 7,2n, 9,-2n)
 
 * control pins held ACTIVE through 1 kOhm

@@ -126,16 +126,15 @@ def wide_part(metal, width_um, dbu):
     return metal.sized(-half).sized(half) & metal
 
 
-def least_wide_space(layout, top, layers, width_um, run_um, space_um):
+def least_wide_space(metals, dbu, layers, width_um, run_um, space_um):
     """Least space (um) beside a line wider than width_um over a run above run_um."""
     import klayout.db as db
 
-    dbu = layout.dbu
     least = None
     search = round(space_um * SEARCH_FACTOR / dbu)
     run = round(run_um / dbu)
     for name in layers:
-        metal = flat(layout, top, METALS[name])
+        metal = metals[name]
         if metal.is_empty():
             continue
         wide = wide_part(metal, width_um, dbu)
@@ -188,8 +187,10 @@ def check(path, cell=None):
         if distance > TIE_DISTANCE_UM:
             failures.append(f"LU.b: an N+ area lies {distance:.2f} um from the nearest substrate tie")
 
+    # each metal is flattened once, since several rules share it
+    metals = {name: flat(layout, top, pair) for name, pair in METALS.items()}
     for rule, layers, width, run, space in WIDE_RULES:
-        least = least_wide_space(layout, top, layers, width, run, space)
+        least = least_wide_space(metals, layout.dbu, layers, width, run, space)
         label = f"wider than {width:g} um over a run above {run:g} um, limit {space:g}"
         if least is None:
             lines.append(f"{rule}_space_um = none  # no such pair within {space * SEARCH_FACTOR:g} um, {label}")
