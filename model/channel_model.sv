@@ -49,6 +49,7 @@ module channel_model (
   real g1, g23, a0, tau_ota;
   real v0;              // pseudo-resistor voltage at zero current
   real vcm, vp, scale, g_div, g_switch, i_pr, i_switch, out_next, tau;
+  real lag;             // V, in - vcm through the OTA's pole
   real out_dc, in_dc;   // DC point with no input
   real req;             // Ohm, slope of the DC point over +-20 pA
   bit  loaded = 1'b0;
@@ -216,12 +217,18 @@ module channel_model (
     if (!(a0 > 1.0)) $fatal(1, "channel_model: OTA gain %g at the DC point", a0);
     tau_ota = a0 / (2.0 * PI * gbw);
 
-    // starts ACTIVE at its DC point
-    v_in   = in_dc;
-    out    = out_dc;
-    vcm    = vcm_dc;
+    start_at(0.0);
     loaded = 1'b1;
   end
+
+  // States at the DC point of a steady input current, ACTIVE. A testbench
+  // may call this to skip the slow settling of the pseudo-resistor.
+  task automatic start_at(input real current);
+    v_in = vcm_dc + dc_offset(pr_voltage(-current));
+    lag  = v_in - vcm_dc;
+    out  = ota_at(lag);
+    vcm  = vcm_dc;
+  endtask
 
   // ---------------------------------------------------------------------------
   // Time step
@@ -246,9 +253,15 @@ module channel_model (
     i_pr     = scale * pr_at(vp - v_in);
     i_switch = g_switch * (vp - v_in);
 
-    // OTA as one pole, output parked at vss in power-down
-    if (pd) out_next = 0.0;
-    else    out_next = out + (ota_at(v_in - vcm) - out) * (1.0 - $exp(-STEP / tau_ota));
+    // OTA as one pole ahead of its static curve, so that the rails limit
+    // out and not the input; output parked at vss in power-down
+    if (pd) begin
+      lag      = v_in - vcm;
+      out_next = 0.0;
+    end else begin
+      lag      = lag + (v_in - vcm - lag) * (1.0 - $exp(-STEP / tau_ota));
+      out_next = ota_at(lag);
+    end
 
     // in: (cin + cf) dv_in/dt = i_in + i_pr + i_switch + cf dout/dt
     v_in = v_in + (STEP * (i_in + i_pr + i_switch) + cf * (out_next - out)) / (cin + cf);

@@ -23,9 +23,10 @@ SCALARS = {
     "k_boost": 16.0,
 }
 
-# pseudo-resistor I = A sinh(V / VT): Req = N VT / A at zero current
+# pseudo-resistor I = A sinh(V / VT), drawn for Req = REQ with the default N
 VT = 0.035
 REQ = 316e6
+PR_AMPLITUDE = SCALARS["n_div"] * VT / REQ
 
 # OTA: out = vdd/2 - swing tanh(A0 (D - OFFSET) / swing)
 A0 = 3000.0
@@ -33,10 +34,9 @@ OFFSET = 0.2e-3
 SWING = 0.55
 
 
-def pr_table(scalars):
-    amplitude = scalars["n_div"] * VT / REQ
+def pr_table():
     voltage = np.linspace(-0.2, 0.2, 401)
-    return voltage, amplitude * np.sinh(voltage / VT)
+    return voltage, PR_AMPLITUDE * np.sinh(voltage / VT)
 
 
 def ota_table(scalars):
@@ -49,7 +49,7 @@ def write(path, scalars=None, drop=(), extra_lines=()):
     lines = ["# analytic channel parameters"]
     lines += [f"{name} {value:.12e}" for name, value in scalars.items() if name not in drop]
     lines.append("ref_tz_1mhz 3.1831e5")
-    lines += [f"pr {v:.12e} {i:.12e}" for v, i in zip(*pr_table(scalars))]
+    lines += [f"pr {v:.12e} {i:.12e}" for v, i in zip(*pr_table())]
     lines += [f"ota {d:.12e} {o:.12e}" for d, o in zip(*ota_table(scalars))]
     lines += list(extra_lines)
     path.write_text("\n".join(lines) + "\n")
@@ -62,7 +62,7 @@ def expected_tz(frequency, scalars=None):
     omega = 2 * math.pi * frequency
     tau = A0 / (2 * math.pi * s["gbw"])
     gain = A0 / (1 + 1j * omega * tau)
-    conductance = s["n_div"] / REQ
+    conductance = PR_AMPLITUDE / VT
     # in: i = jw(cin + cf) v - jw cf out - G (out/N - v) with out = -gain v
     admittance = 1j * omega * (s["cin"] + s["cf"]) + 1j * omega * s["cf"] * gain \
         + conductance * (1 + gain / s["n_div"])
