@@ -50,6 +50,7 @@ module channel_model (
   real v0;              // pseudo-resistor voltage at zero current
   real vcm, vp, scale, g_div, g_switch, i_pr, i_switch, out_next, tau;
   real lag;             // V, in - vcm through the OTA's pole
+  real lag_min, lag_max; // V, where the static curve reaches its rails
   real out_dc, in_dc;   // DC point with no input
   real req;             // Ohm, slope of the DC point over +-20 pA
   bit  loaded = 1'b0;
@@ -217,6 +218,16 @@ module channel_model (
     if (!(a0 > 1.0)) $fatal(1, "channel_model: OTA gain %g at the DC point", a0);
     tau_ota = a0 / (2.0 * PI * gbw);
 
+    // The pole's state stops where the output stage has reached a rail,
+    // within 1 % of vdd, as the OTA's inner nodes do, so it never winds up.
+    lag_min = ota_d[0];
+    for (int k = 0; k < ota_rows && ota_out[k] >= ota_out[0] - 0.01 * vdd; k++) lag_min = ota_d[k];
+    lag_max = ota_d[ota_rows - 1];
+    for (int k = ota_rows - 1; k >= 0 && ota_out[k] <= ota_out[ota_rows - 1] + 0.01 * vdd; k--)
+      lag_max = ota_d[k];
+    if (!(lag_min < in_dc - vcm_dc && in_dc - vcm_dc < lag_max))
+      $fatal(1, "channel_model: the DC point lies outside the OTA's range");
+
     start_at(0.0);
     loaded = 1'b1;
   end
@@ -256,10 +267,11 @@ module channel_model (
     // OTA as one pole ahead of its static curve, so that the rails limit
     // out and not the input; output parked at vss in power-down
     if (pd) begin
-      lag      = v_in - vcm;
+      lag      = lag_max;
       out_next = 0.0;
     end else begin
       lag      = lag + (v_in - vcm - lag) * (1.0 - $exp(-STEP / tau_ota));
+      lag      = lag < lag_min ? lag_min : lag > lag_max ? lag_max : lag;
       out_next = ota_at(lag);
     end
 
