@@ -21,15 +21,6 @@ PATCH = ROOT / "tests" / "faults" / "reset_early.patch"
 CHECK_FLOOR = 2000
 CASES = 12
 RESET_POINTS = 7
-SETTLE_CHECK = "model out within 5 mV of out_dc at 20 us"
-
-# With the analytic parameters the model's OTA climbs from vss at about
-# 0.1 V/us, so out is still short of vcm when the reset is released and
-# misses out_dc by about 22 mV at 20 us.
-MODEL_SLEW_FAULT = ("channel_model drives out toward the saturated static OTA curve through "
-                    "the single pole, so a wake from vss is slew-limited far below the OTA's")
-
-
 # ---------------------------------------------------------------
 # Helpers
 # ---------------------------------------------------------------
@@ -57,19 +48,13 @@ def run_script(*arguments):
 # Bench with the analytic parameters
 # ---------------------------------------------------------------
 
-def test_sequencer_checks_pass(clean_run):
+def test_bench_passes(clean_run):
     log = clean_run["log"]
+    assert clean_run["failures"] == 0, "\n".join(failed_checks(log))
     assert clean_run["unknown_outputs"] == 0, log
     assert clean_run["checks"] >= CHECK_FLOOR, log
     assert clean_run["cases"] == CASES, log
     assert clean_run["reset_points"] == RESET_POINTS, log
-    others = [line for line in failed_checks(log) if SETTLE_CHECK not in line]
-    assert not others, "\n".join(others)
-
-
-@pytest.mark.xfail(strict=True, reason=MODEL_SLEW_FAULT)
-def test_bench_passes(clean_run):
-    assert clean_run["failures"] == 0, "\n".join(failed_checks(clean_run["log"]))
 
 
 def test_command_line_prints_figures(params, tmp_path):
