@@ -164,3 +164,25 @@ extraction the four corners and 30 samples at each of ss_cold and ss_hot
 then ran with no stepping failure and no fallback, and Req agreed with the
 old deck within 0.05 % where both had converged (``signoff sim`` runs of
 the req deck).
+
+13. The model's OTA: pole and static curve in the wrong order
+==============================================================
+
+The first cut of ``channel_model`` passed the OTA's measured static curve
+first and its single pole after it: out relaxed towards OTA(in - vcm) with
+the pole's time constant a0/(2 pi gbw), near 12 us. At 1 MHz the loop needs
+some millivolts at in, far past the static curve's linear range of a few
+hundred microvolts, so the curve clipped the drive. With the analytic
+parameters of the tests, a 0.4 Vpp output came out at 10 mVpp in the leakage
+testbench. The same order made a wake from vss slew at about 0.1 V/us, so
+the sequencer bench found out 22 mV from its DC point 20 us after sleep
+fell, against 5 mV.
+
+The pole now comes first and the static curve after it, as in the OTA,
+whose gain stage integrates ahead of the output stage that meets the rails.
+The pole's state is held between the points where the static curve reaches
+each rail within 1 % of vdd, so it never winds up, and it rests at the low
+rail in power-down, where out is parked at vss. The transimpedance at 1 MHz
+of the analytic case then agrees with the closed-form value within 0.01 dB,
+the leakage testbench shows the full 0.4 Vpp, and the sequencer bench passes
+with every check (tests/test_model.py, tests/test_sequencer_bench.py).
