@@ -1,0 +1,38 @@
+* ---------------------------------------------------------------
+* boost.inc  Req with the boost leg on
+* ---------------------------------------------------------------
+
+vsrc src_m 0 {vdd/2}
+
+* One DC analysis walks the input current in steps of 1 pA.
+*   vsweep  0 to 80: 0, +20 pA, -20 pA, 0
+vsweep sweep 0 0
+bsweep 0 inj i = pwl(v(sweep), 0,0, 20,20p, 60,-20p, 80,0)
+vinj inj in 0
+
+* control pins through 1 kOhm, boost high
+vpd pd_s 0 0
+vrs rs_s 0 0
+vbs bs_s 0 {vdd}
+rpd pd_s pd 1k
+rrs rs_s reset 1k
+rbs bs_s boost 1k
+
+x1 vdd vss in out ib ibias pd reset boost channel
+
+.options gmin=1e-15 method=gear reltol=1e-5 abstol=1e-15 itl1=2000 itl2=2000
+.nodeset v(out)={vdd/2} v(in)={vdd/2} v(x1.vcm)={vdd/2} v(x1.vcm_ret)={vdd/2} v(x1.gen1)={vdd/2 - 0.25} v(x1.gen2)={vdd/2 - 0.25}
+
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+save v(sweep) i(vinj) v(in) v(out) v(x1.xfb_vp)
+dc vsweep 0 80 1
+let i_in = i(vinj)
+let v_in = v(in)
+let v_out = v(out)
+let v_p = v(x1.xfb_vp)
+wrdata boost.txt i_in v_in v_out v_p
+.endc
