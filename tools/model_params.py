@@ -52,9 +52,10 @@ WALK_TOLERANCE = 1e-3
 NGSPICE_TIMEOUT = 900
 
 # sweep points and legs of the decks in benches/model, as vsweep values
-DC_ROWS = 711
+DC_ROWS = 291
 DC_FINE_UP, DC_FINE_DOWN, DC_FINE_END = 20, 60, 80
-DC_CROSS, DC_CROSS_ZERO = (290, 710), 500
+DC_POSITIVE = (80, 290)
+DC_NEGATIVE_ROWS = 181
 OUTPUT_ROWS = 571
 OUTPUT_CROSS = (190, 570)
 RESET_ROWS = 61
@@ -360,21 +361,26 @@ def check_ranges(params):
 # Block simulations
 # ---------------------------------------------------------------
 
-def measure_dc(workdir, header, netlist):
-    """Active sweep: operating point, Req over +-20 pA, and the table pr."""
+def measure_dc(workdir, header, netlist, vdd):
+    """Active sweeps: operating point, Req over +-20 pA, and the table pr."""
     run_deck(workdir, "dc", header, netlist)
-    dc = read_columns(workdir / "dc.txt", ["i_in", "v_in", "v_out", "v_p", "v_cm", "v_pr"], DC_ROWS)
-    for index in (DC_FINE_END, DC_CROSS_ZERO):
-        if abs(dc["v_out"][index] - dc["v_out"][0]) > WALK_TOLERANCE:
-            raise ExtractionError(f"dc: out at zero current moved by {dc['v_out'][index] - dc['v_out'][0]:.4g} V "
-                                  f"along the sweep")
+    dc = read_columns(workdir / "dc.txt", ["i_in", "v_in", "v_out", "v_p", "v_cm", "v_pr", "v_dd"], DC_ROWS)
+    negative = read_columns(workdir / "dc_negative.txt", ["i_in", "v_out", "v_pr"], DC_NEGATIVE_ROWS)
+    if abs(dc["v_dd"][0] - vdd) > 1e-6:
+        raise ExtractionError(f"the decks run at {dc['v_dd'][0]:g} V, not at vdd = {vdd:g} V")
+    for name, out in (("the fine leg", dc["v_out"][DC_FINE_END]), ("the negative leg", negative["v_out"][0])):
+        if abs(out - dc["v_out"][0]) > WALK_TOLERANCE:
+            raise ExtractionError(f"dc: out at zero current is {out - dc['v_out'][0]:.4g} V away from "
+                                  f"the operating point at the start of {name}")
 
     fine = slice(DC_FINE_UP, DC_FINE_DOWN + 1)
     out_slope = difference_slope(dc["i_in"][fine], dc["v_out"][fine], -REQ_SPAN, REQ_SPAN)
     p_slope = difference_slope(dc["i_in"][fine], dc["v_p"][fine], -REQ_SPAN, REQ_SPAN)
 
-    cross = slice(DC_CROSS[0], DC_CROSS[1] + 1)
-    pr = pr_table(dc["v_pr"][cross], -dc["i_in"][cross])
+    positive = slice(DC_POSITIVE[0], DC_POSITIVE[1] + 1)
+    voltage = np.concatenate([dc["v_pr"][positive], negative["v_pr"][1:]])
+    current = -np.concatenate([dc["i_in"][positive], negative["i_in"][1:]])
+    pr = pr_table(voltage, current)
     operating = {name: float(dc[name][0]) for name in ("v_in", "v_out", "v_p", "v_cm")}
     return {"ref_req": -out_slope, "out_slope": out_slope, "p_slope": p_slope, "pr": pr,
             "operating": operating}
@@ -388,25 +394,20 @@ def measure_output(workdir, header, netlist, in_op, vdd):
     return ota_table(output["v_d"][cross], output["v_out"][cross], vdd)
 
 
-def measure_ac(workdir, header, netlist, vdd):
+def measure_ac(workdir, header, netlist, vdd, vcm_op):
     run_deck(workdir, "ac", header, netlist)
     results = {}
-    for name in ("ac_op", "ac_op_reset"):
-        op = read_columns(workdir / f"{name}.txt", ["vcm_op", "vdd_op"], 1)
-        if abs(op["vdd_op"][0] - vdd) > 1e-6:
-            raise ExtractionError(f"the decks run at {op['vdd_op'][0]:g} V, not at vdd = {vdd:g} V")
-        results[name] = float(op["vcm_op"][0])
-
     frequency, probe = read_complex(workdir / "ac_probe.txt", ["i", "in", "out", "p", "cm"], PROBE_ROWS)
     cf, cin, _ = capacitances(frequency, probe["i"], probe["in"], probe["out"], probe["p"])
     results["cf"], results["cin"] = cf, cin
     results["ref_tz_1mhz"] = transimpedance(frequency, probe["i"], probe["out"])
     results["gbw"] = gain_bandwidth(frequency, probe["in"], probe["out"], probe["cm"])
 
-    for name, op, key in (("ac_supply", "ac_op", "tau_cm"), ("ac_supply_reset", "ac_op_reset", "tau_cm_bypass")):
+    # vcm at the active operating point serves both runs, since the bypass
+    # moves it by microvolts
+    for name, key in (("ac_supply", "tau_cm"), ("ac_supply_reset", "tau_cm_bypass")):
         frequency, supply = read_complex(workdir / f"{name}.txt", ["cm"], SUPPLY_ROWS)
-        ratio = results[op] / vdd
-        tau, level = low_pass_tau(frequency, supply["cm"] / ratio)
+        tau, level = low_pass_tau(frequency, supply["cm"] / (vcm_op / vdd))
         if abs(level - 1) > 0.05:
             raise ExtractionError(f"{key}: vcm follows vdd with {level:.3f} times vcm_op/vdd at low frequency")
         results[key] = tau
@@ -436,10 +437,10 @@ def extract(workdir, header, netlist, vdd):
     """Every block simulation at one corner; returns the parameters, the tables and req_boost."""
     workdir = Path(workdir)
     prepare(workdir)
-    dc = measure_dc(workdir, header, netlist)
+    dc = measure_dc(workdir, header, netlist, vdd)
     operating = dc["operating"]
     ota = measure_output(workdir, header, netlist, operating["v_in"], vdd)
-    ac = measure_ac(workdir, header, netlist, vdd)
+    ac = measure_ac(workdir, header, netlist, vdd, operating["v_cm"])
     reset = measure_reset(workdir, header, netlist)
     req_boost = measure_boost(workdir, header, netlist)
 

@@ -15,7 +15,10 @@ rbs bs_s boost 1k
 
 x1 vdd vss in out ib ibias pd reset boost channel
 
-.options gmin=1e-15 method=gear reltol=1e-5 abstol=1e-15 itl1=2000 itl2=2000
+* At ss_hot plain Newton fails the first solve even after 2000 iterations
+* and dynamic gmin stepping then converges, so the first attempt is kept
+* short. The sweep points keep 2000 as in req.sp.
+.options gmin=1e-15 method=gear reltol=1e-5 abstol=1e-15 itl1=200 itl2=2000
 .nodeset v(out)={vdd/2} v(in)={vdd/2} v(x1.vcm)={vdd/2} v(x1.vcm_ret)={vdd/2} v(x1.gen1)={vdd/2 - 0.25} v(x1.gen2)={vdd/2 - 0.25}
 
 .control
@@ -23,13 +26,10 @@ set num_threads=1
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-save i(vmeas) v(in) v(out) v(x1.xfb_vp) v(x1.vcm) v(vdd)
+save i(vmeas) v(in) v(out) v(x1.xfb_vp) v(x1.vcm)
 
-* operating point, active
-op
-let vcm_op = v(x1.vcm)
-let vdd_op = v(vdd)
-wrdata ac_op.txt vcm_op vdd_op
+* Every ac analysis solves its operating point from scratch, so the deck
+* runs no separate op.
 
 * probe current into in, ten points a decade so 100 kHz and 1 MHz are on it
 ac dec 10 10k 100meg
@@ -58,10 +58,6 @@ alterparam reset_level=1
 reset
 alter vsrc ac = 0
 alter vdd ac = 1
-op
-let vcm_op = v(x1.vcm)
-let vdd_op = v(vdd)
-wrdata ac_op_reset.txt vcm_op vdd_op
 ac dec 20 100 100meg
 let cm_re = real(v(x1.vcm))
 let cm_im = imag(v(x1.vcm))

@@ -24,7 +24,10 @@ rbs bs_s boost 1k
 
 x1 vdd vss in out ib ibias pd reset boost channel
 
-.options gmin=1e-15 method=gear reltol=1e-5 abstol=1e-15 itl1=2000 itl2=2000
+* At ss_hot plain Newton fails the first solve even after 2000 iterations
+* and dynamic gmin stepping then converges, so the first attempt is kept
+* short. The sweep points keep 2000 as in req.sp.
+.options gmin=1e-15 method=gear reltol=1e-5 abstol=1e-15 itl1=200 itl2=2000
 .nodeset v(out)={vdd/2} v(x1.vcm)={vdd/2} v(x1.vcm_ret)={vdd/2} v(x1.gen1)={vdd/2 - 0.25} v(x1.gen2)={vdd/2 - 0.25}
 
 .control
