@@ -170,7 +170,7 @@ def main(argv=None):
         raise SystemExit("model_bench: no run folder (--work or SIGNOFF_DIR)")
     try:
         BENCHES[args.bench](workdir)
-    except (BenchError, model_params.ParameterError) as error:
+    except (BenchError, model_params.ParameterFileError, model_params.ExtractionError) as error:
         raise SystemExit(f"model_bench {args.bench}: {error}")
 
 
