@@ -47,9 +47,11 @@ The findings of the first review of the plan are listed in the following table.
      - One kit clock gate enabled by not sleep and not ACTIVE. Sleep sets the
        state and both synchronizing flops asynchronously, and every output
        comes from a flop.
-     - wake at tt (the channel wakes), the sequencer RTL testbench. The sleep
-       figure leaves the logic out until the gate-level sequencer runs in the
-       supply bench (listed in signoff/pending).
+     - wake at tt (the channel wakes), the sequencer RTL testbench, and the
+       sequencer bench around the model (sleep rising in BOOST and in SETTLE,
+       counts of 0 and 63, the clock gate closed in SLEEP and ACTIVE). The
+       sleep figure leaves the logic out until the gate-level sequencer runs
+       in the supply bench (listed in signoff/pending).
    * - 3
      - The wake figure has no DC point of its own
      - An operating point in sleep, or a reference from another sample,
@@ -182,8 +184,9 @@ the next table.
      - Fails model_agree at three corners
      - The model bench takes Cf (from the transimpedance at 100 kHz) and the
        input capacitance from its own AC run at each corner.
-     - model_agree at every corner (the model is not built yet and is
-       listed in signoff/pending)
+     - model_agree at every corner. Cf comes out 453.7 fF at ff_hot and
+       553.1 fF at ss_hot, and the model agrees within 0.008 dB at every
+       corner (``signoff sim`` of the model bench on the extraction).
    * - 12
      - A divider fault that moves only the model's Req fails no row
      - At 1 MHz the pseudo-resistor moves the transimpedance by about
@@ -192,8 +195,10 @@ the next table.
      - The model-moving fault is never caught
      - The planted divider slip must leave the window (R1 one tenth as long,
        N = 1.3), aimed at spec:req, with the model printing its own Req.
-     - The divider fault, which comes with the model (listed in
-       signoff/pending as fault_divider)
+     - The divider fault (R1 units 3.85 um long), caught by spec:req at
+       ss_cold and ff_hot by a margin of 3 to 4 %. The model bench on the
+       patched copy prints N = 1.32 and a model Req of 103 MOhm at tt,
+       against 309 MOhm.
    * - 13
      - Cf has in on its bottom plate
      - The first pin of cap_cmim is the top plate, so ``XCF out in`` puts in
@@ -215,5 +220,7 @@ the next table.
      - The model bench sweeps the input current until the device voltage
        covers plus and minus 150 mV, and takes the output limits from a DC
        sweep of the output stage into its load.
-     - leak_headroom and leak_thd at every corner (the model is not built
-       yet and is listed in signoff/pending)
+     - leak_headroom and leak_thd at every corner, with 2 nA of each sign.
+       The I-V curve reaches about -250 and +330 mV at tt and the output
+       curve runs to within 1 mV of each rail. leak_thd is missed at ss_hot
+       (-31.8 dB, stretch).

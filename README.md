@@ -84,9 +84,13 @@ every wire between the leaves). The
 standard cells are simulated from the kit's SPICE netlists. The stability
 deck opens the loop in a probed copy of the top level, so its leaves are
 extracted while its top-level wires are ideal, and signoff marks those two
-rows as met on the schematic. The model rows have no model yet. The worst
-value over the corners tt, ss_cold, ss_hot and ff_hot (and over 30 and 10
-fixed-seed mismatch samples at ss_cold and ss_hot) is given.
+rows as met on the schematic. The worst value over the corners tt, ss_cold,
+ss_hot and ff_hot (and over 30 and 10 fixed-seed mismatch samples at ss_cold
+and ss_hot) is given. The rows of the model and of the sequencer bench were
+run by `signoff sim signoff/channel.toml BENCH --corner CORNER` for the
+benches model, model_leak and sequencer, one corner at a time, and are made
+by the real-number model with parameters from block simulations of the
+extraction at that corner (section 3.1).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -105,8 +109,19 @@ fixed-seed mismatch samples at ss_cold and ss_hot) is given.
 | wake_from_rails (own row), vcm at 0 or vdd when sleep falls | at most 5 mV | 1.35 mV | ff_hot, vcm at vdd | extracted |
 | boost_off (own row), boost leg off-current into gen1 or gen2 | at most 20 pA | 0.21 pA | ff_hot | extracted leaves |
 | thd (stretch), 0.4 Vpp at 1 MHz | at most -40 dB | -72.8 dB | ss_cold | extracted |
-| model_agree, leak_headroom, leak_thd | | not measured | | no model yet |
-| sequencer_bench, sequencer_reset, flow rows | | not measured | | not built yet |
+| model_agree, model against transistors at 1 MHz | at most 0.5 dB | 0.0078 dB | ff_hot | model against extracted |
+| leak_headroom (stretch), 2 nA and 0.4 Vpp at 1 MHz | at least 0.1 V | 0.119 V | ss_hot, +2 nA | model |
+| leak_thd (stretch), 2 nA and 0.4 Vpp at 1 MHz | at most -34 dB | -31.8 dB, missed | ss_hot, -2 nA | model |
+| sequencer_bench, failures | 0 | 0 of 2156 checks | tt | RTL around the model |
+| sequencer_reset, unknown outputs after reset | 0 | 0 of 7 points | tt | RTL in Icarus |
+| flow_violations, flow_slack_slow, flow_slack_fast | | not measured | | not built yet |
+
+The stretch row leak_thd is missed at ss_hot only (model_leak at ss_hot:
+-31.8 dB with 2 nA drawn out of in, -37.9 dB with 2 nA into it). The leakage
+moves the mean output to 0.76 V, so the 0.4 Vpp swing peaks 0.125 V under
+the 1.08 V rail, where the static curve of the output stage into its load
+has already bent. A stretch row gates nothing, and signoff prints it as
+missed. The other three corners give -52.4 dB or better.
 
 The transimpedance deviation at the slow and fast corners is mostly the
 +-10 % of Cf at the wcs and bcs capacitor corners. The sleep figure runs the
@@ -122,6 +137,64 @@ The second (review finding 4) holds gen1 and gen2 at the rest voltage of a
 bench copy of replica XMP1 and 100 mV either side, with boost low, and takes
 the largest current into them. Its bench instantiates the drawn bias_mirror
 and boost_leg, because a device probe does not survive an extraction.
+
+### 3.1 Real-number model
+
+`model/channel_model.sv` is a real-number SystemVerilog model of the channel.
+It integrates on a fixed step of 1 ns in Icarus and follows pd, reset and
+boost, so the wake-up comes from the same equations as the signal path. Its
+equations are those of the design: the OTA as one pole ahead of its measured
+static curve (the curve sets the output limits), Cf and the input capacitance
+at in, the pseudo-resistor as its measured I-V curve scaled by k_boost while
+boost is high, the divider of ratio N with its R2 and R3 legs open in
+power-down, the reset switch from vp to in, and the vcm filter with its
+bypass. In power-down out is parked at vss and vcm holds its charge.
+
+The parameters are never typed in. The command benches model, model_leak and
+sequencer first run `tools/model_params.py`, which simulates the extraction of
+channel at the bench's corner through signoff's header and netlist (five
+decks in `benches/model/`: an active DC sweep of the input current out to
+about +-250 mV across the pseudo-resistor, a DC sweep of the output stage
+into its load with in forced, AC runs from the probe and from vdd, a DC sweep
+with the reset closed and a Req sweep with boost high), and writes the
+parameter file that the model reads. `tools/model_bench.py` then runs the
+model with `benches/model/agree_tb.sv` (transimpedance at 1 MHz, the model's
+own Req), with `benches/model/leak_tb.sv` (2 nA of either sign and 0.4 Vpp
+at 1 MHz, THD by `tools/thd.py`), or with the sequencer bench. The parameters
+found at each corner are given in the following table (`signoff sim` of the
+model bench at each corner, on the extraction).
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Cf (fF) | 503.3 | 553.0 | 553.1 | 453.7 |
+| input capacitance (fF) | 201.8 | 140.1 | 180.9 | 204.0 |
+| OTA gain-bandwidth (MHz) | 135.8 | 116.9 | 103.9 | 144.4 |
+| N | 3.973 | 3.968 | 3.966 | 3.974 |
+| R1 (kOhm) | 59.8 | 65.4 | 66.2 | 54.2 |
+| reset switch (kOhm) | 4.35 | 40.2 | 16.3 | 1.55 |
+| vcm filter, active / bypassed | 5.36 us / 296 ns | 6.44 us / 615 ns | 6.52 us / 436 ns | 4.39 us / 230 ns |
+| k_boost, Req ratio with boost | 12.46 | 12.42 | 12.67 | 10.54 |
+| transistors' Req (MOhm) | 308.9 | 287.5 | 353.2 | 290.5 |
+| model's Req (MOhm) | 308.8 | 287.4 | 353.1 | 290.5 |
+| transistors' transimpedance at 1 MHz (kOhm) | 314.35 | 286.27 | 285.81 | 348.70 |
+| model's transimpedance at 1 MHz (kOhm) | 314.62 | 286.52 | 286.04 | 349.02 |
+| agree_db | 0.0075 | 0.0076 | 0.0071 | 0.0078 |
+
+The boost leg adds 15 x I_B to each generator, but the pseudo-resistor's
+current grows by 10.5 to 12.7 only, because the replicas leave weak inversion
+at 32 nA. The model uses the measured ratio. The I-V curve is taken where the
+loop holds in at vcm near zero current, and with in off vcm beyond the point
+where out meets a rail, so the model is faithful inside the output range.
+
+The sequencer bench (`benches/sequencer/sequencer_tb.sv`, run by
+`tools/sequencer_bench.py`) drives the model from the RTL of wake_sequencer
+in Icarus with the parameters of tt. It checks the levels and lengths of
+every phase for the counts 32 and 48, 0 and 63, sleep rising in BOOST and in
+SETTLE, rst_n asserted in BOOST and in SETTLE, the clock gate closed in
+SLEEP and ACTIVE, the reset never released before the boost ends, and the
+model's output within 5 mV of its own DC point 20 us after sleep falls. Its
+reset test drives every input to a known level, asserts rst_n and counts the
+outputs that are x or z, from time zero before any clock edge.
 
 ### Mismatch margin of Req
 
@@ -262,14 +335,29 @@ listed in the following table.
 
 | Configuration | Kind | Judges | Verdict now |
 |---|---|---|---|
-| signoff/channel.toml | models | every row of `signoff/channel.limits.toml` at every corner and mismatch sample, on the extraction of channel; the replica-width fault | SIGNOFF OPEN |
+| signoff/channel.toml | models | every row of `signoff/channel.limits.toml` at every corner and mismatch sample, on the extraction of channel, with the model, model_leak and sequencer command benches; the replica-width, divider and early-reset faults | SIGNOFF OPEN |
 | signoff/channel_layout.toml | analog | DRC, LVS, extraction and LEF of every drawn cell, tz_band on channel alone (`signoff/channel_layout.limits.toml`); the well-join fault | SIGNOFF PASS |
 
 The planted faults are patches in `tests/faults/`. The replica-width fault
 draws replica XMP1 as one finger in the layout and the schematic together,
 so LVS still matches while Req falls far below 100 MOhm, and spec:req
-catches it on the extraction. The well-join fault draws the n-well of XM2
-into that of XM1, which joins in to vp, and LVS of feedback catches it.
+catches it on the extraction. The divider fault draws the six R1 units
+3.85 um long instead of 38.5 um, in the layout and the schematic together,
+so N falls from 4 to 1.3. spec:req catches it at ss_cold (96.1 MOhm) and
+ff_hot (97.1 MOhm), while tt (103.2 MOhm) and ss_hot (118.2 MOhm) stay inside
+the window (`signoff run signoff/channel.toml --only faults` before the
+model benches were added). The margin is 3 to 4 %, because N cannot fall
+below 1 and Req falls only with N. The model bench on the patched copy at tt
+printed N = 1.316, a model Req of 103.2 MOhm against 308.8 MOhm unpatched,
+and agree_db = 0.0068, so the slip shows in the model's figures and not in
+its agreement. The short units' heads sit 0.16 um from the SalBlock of the
+long neighbours, so the patched layout breaks the kit's Sal.d rule (0.20 um).
+The fault's path builds the patched copy and runs req alone, without DRC.
+The early-reset fault makes the reset follow pd, so the reset switch opens
+on entering BOOST, and the sequencer bench counts 980 failures with it
+(analytic parameters, tests/test_sequencer_bench.py). The well-join fault
+draws the n-well of XM2 into that of XM1, which joins in to vp, and LVS of
+feedback catches it.
 
 ## 7. Requirements
 
