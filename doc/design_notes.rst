@@ -186,3 +186,19 @@ rail in power-down, where out is parked at vss. The transimpedance at 1 MHz
 of the analytic case then agrees with the closed-form value within 0.01 dB,
 the leakage testbench shows the full 0.4 Vpp, and the sequencer bench passes
 with every check (tests/test_model.py, tests/test_sequencer_bench.py).
+
+14. The model's DC sweep across zero at ff_hot
+==============================================
+
+The first active sweep of ``tools/model_params.py`` walked the input current
+out to +363 nA and back across zero to the negative end in one DC analysis,
+as the req deck does. At ff_hot the walk back lost convergence near -10 pA,
+and ngspice recovered by source stepping (60 s for one deck) or, with the
+order reversed, fell back to a transient operating point. The negative side
+is now a second DC analysis that starts from the same operating point, and
+the tool fails unless the two starts agree within 1 mV. At ss_hot every
+first solve failed even after 2000 Newton iterations and gmin stepping then
+converged, so the first attempt is held to 200 iterations and the sweep
+points keep 2000. The parameter file at ss_hot came out the same with
+either limit (``signoff sim`` of the parameter tool at ss_hot and ff_hot on
+the extraction).
