@@ -48,7 +48,9 @@ module channel_model (
   // derived
   real g1, g23, a0, tau_ota;
   real v0;              // pseudo-resistor voltage at zero current
-  real vcm, vp, scale, g_div, g_switch, i_pr, i_switch, out_next, tau;
+  real g_reset;         // S, reset switch closed
+  real weight_cm, weight_cm_bypass, weight_ota;  // share of a step's way to each pole's target
+  real vcm, vp, scale, g_div, g_switch, i_pr, i_switch, out_next;
   real lag;             // V, in - vcm through the OTA's pole
   real lag_min, lag_max; // V, where the static curve reaches its rails
   real out_dc, in_dc;   // DC point with no input
@@ -204,8 +206,12 @@ module channel_model (
   initial begin
     read_parameters();
 
-    g1  = 1.0 / r1;
-    g23 = (n_div - 1.0) / r1;
+    g1      = 1.0 / r1;
+    g23     = (n_div - 1.0) / r1;
+    g_reset = 1.0 / r_reset;
+
+    weight_cm        = 1.0 - $exp(-STEP / tau_cm);
+    weight_cm_bypass = 1.0 - $exp(-STEP / tau_cm_bypass);
 
     v0     = pr_voltage(0.0);
     in_dc  = vcm_dc + dc_offset(v0);
@@ -216,7 +222,8 @@ module channel_model (
     a0 = (ota_at(in_dc - vcm_dc - 2.0 * ota_step) - ota_at(in_dc - vcm_dc + 2.0 * ota_step))
          / (4.0 * ota_step);
     if (!(a0 > 1.0)) $fatal(1, "channel_model: OTA gain %g at the DC point", a0);
-    tau_ota = a0 / (2.0 * PI * gbw);
+    tau_ota    = a0 / (2.0 * PI * gbw);
+    weight_ota = 1.0 - $exp(-STEP / tau_ota);
 
     // The pole's state stops where the output stage has reached a rail,
     // within 1 % of vdd, as the OTA's inner nodes do, so it never winds up.
@@ -251,14 +258,11 @@ module channel_model (
     scale = boost ? k_boost : 1.0;
 
     // common mode, held by its filter capacitor while the divider is off
-    if (!pd) begin
-      tau = reset ? tau_cm_bypass : tau_cm;
-      vcm = vcm + (vcm_dc - vcm) * (1.0 - $exp(-STEP / tau));
-    end
+    if (!pd) vcm = vcm + (vcm_dc - vcm) * (reset ? weight_cm_bypass : weight_cm);
 
     // divider with the R2 and R3 legs open in power-down, reset switch to in
     g_div    = pd ? 0.0 : g23;
-    g_switch = reset ? 1.0 / r_reset : 0.0;
+    g_switch = reset ? g_reset : 0.0;
     vp       = (g1 * out + g_div * vdiv + g_switch * v_in) / (g1 + g_div + g_switch);
 
     i_pr     = scale * pr_at(vp - v_in);
@@ -270,7 +274,7 @@ module channel_model (
       lag      = lag_max;
       out_next = 0.0;
     end else begin
-      lag      = lag + (v_in - vcm - lag) * (1.0 - $exp(-STEP / tau_ota));
+      lag      = lag + (v_in - vcm - lag) * weight_ota;
       lag      = lag < lag_min ? lag_min : lag > lag_max ? lag_max : lag;
       out_next = ota_at(lag);
     end
