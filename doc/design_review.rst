@@ -198,7 +198,9 @@ the next table.
      - The divider fault (R1 units 3.85 um long), caught by spec:req at
        ss_cold and ff_hot by a margin of 3 to 4 %. The model bench on the
        patched copy prints N = 1.32 and a model Req of 103 MOhm at tt,
-       against 309 MOhm.
+       against 309 MOhm. The patched layout breaks the kit's Sal.d rule
+       (short unit heads 0.16 um from the neighbours' SalBlock), which the
+       fault's path, a build and the req row, does not run.
    * - 13
      - Cf has in on its bottom plate
      - The first pin of cap_cmim is the top plate, so ``XCF out in`` puts in
