@@ -85,7 +85,7 @@ CROSSING_BENCHES := stability req ac noise wake
 CROSSING_POINTS  := tt_passives_wcs tt_passives_bcs ss_passives_bcs ff_passives_wcs \
                     ff_hot:vdd=1.08 ff_hot:temp=0 ss_cold:vdd=1.32 ss_hot:vdd=1.32
 
-crossings: netlist rtl
+crossings: netlist rtl layout
 	@mkdir -p build/crossings
 	@rm -f build/crossings/summary.txt
 	@failed=0; for bench in $(CROSSING_BENCHES); do \
