@@ -14,7 +14,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 COSIM      := build/rtl/wake_sequencer_cosim.vvp
 LAYOUTS    := $(CELLS:%=build/layout/%.gds) build/layout/channel.gds
 
-.PHONY: all schematics netlist rtl layout rules coupling function test pytest signoff crossings mismatch clean
+.PHONY: all schematics netlist rtl layout flow rules coupling function test pytest signoff crossings mismatch clean
 .SECONDARY: $(SCHEMATICS) $(CELLS:%=cells/%.sym)
 
 all: function
@@ -63,6 +63,11 @@ $(COSIM): rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv
 	  $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2>&1 | { grep -v 'sorry: ifnone' || true; }
 	@test -s $@
 
+# sequencer through the stock OpenROAD flow and its routed figures,
+# final netlist in build/flow/results
+flow:
+	$(PYTHON) tools/sequencer_flow.py
+
 # whole channel at typical, transimpedance at 1 MHz
 function: netlist rtl layout
 	$(SIGNOFF) sim signoff/channel.toml function --corner tt --samples 0
@@ -73,7 +78,7 @@ test: pytest rules coupling signoff
 pytest: netlist rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl layout
+signoff: netlist rtl layout flow
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config; \

@@ -90,7 +90,9 @@ and ss_hot) is given. The rows of the model and of the sequencer bench were
 run by `signoff sim signoff/channel.toml BENCH --corner CORNER` for the
 benches model, model_leak and sequencer, one corner at a time, and are made
 by the real-number model with parameters from block simulations of the
-extraction at that corner (section 3.1).
+extraction at that corner (section 3.1). The three flow rows were run by
+`signoff sim signoff/channel.toml sequencer_flow --corner tt --samples 0` on
+the routed sequencer (section 6.1).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -114,7 +116,9 @@ extraction at that corner (section 3.1).
 | leak_thd (stretch), 2 nA and 0.4 Vpp at 1 MHz | at most -34 dB | -31.8 dB, missed | ss_hot, -2 nA | model |
 | sequencer_bench, failures | 0 | 0 of 2156 checks | tt | RTL around the model |
 | sequencer_reset, unknown outputs after reset | 0 | 0 of 7 points | tt | RTL in Icarus |
-| flow_violations, flow_slack_slow, flow_slack_fast | | not measured | | not built yet |
+| flow_violations, routing, antenna and electrical violations of the sequencer | 0 | 0 | slow, fast | routed, stock flow |
+| flow_slack_slow, worst setup or hold slack with a 5 % derate | at least 0 ns | 0.395 ns, hold | slow, 1.08 V, 125 C | routed, stock flow |
+| flow_slack_fast, worst setup or hold slack with a 5 % derate | at least 0 ns | 0.135 ns, hold | fast, 1.32 V, -40 C | routed, stock flow |
 
 The stretch row leak_thd is missed at ss_hot only (model_leak at ss_hot:
 -31.8 dB with 2 nA drawn out of in, -37.9 dB with 2 nA into it). The leakage
@@ -320,6 +324,7 @@ targets are listed in the next table.
 | Target | Does |
 |---|---|
 | layout | the GDS of every leaf and of channel in build/layout |
+| flow | the sequencer through the stock OpenROAD flow into build/flow, then its routed figures (`tools/sequencer_flow.py`) |
 | rules | LU.b and the wide-line space measured on channel (`tools/rule_check.py`) |
 | coupling | the drawn coupling from the control lines to in, vp, gen1 and gen2 (`tools/coupling.py`) |
 | mismatch | req on the extraction over 300 fixed-seed samples at ss_cold and ss_hot, outside CI |
@@ -335,7 +340,7 @@ listed in the following table.
 
 | Configuration | Kind | Judges | Verdict now |
 |---|---|---|---|
-| signoff/channel.toml | models | every row of `signoff/channel.limits.toml` at every corner and mismatch sample, on the extraction of channel, with the model, model_leak and sequencer command benches; the replica-width, divider and early-reset faults | SIGNOFF OPEN |
+| signoff/channel.toml | models | every row of `signoff/channel.limits.toml` at every corner and mismatch sample, on the extraction of channel, with the model, model_leak, sequencer and sequencer_flow command benches; the replica-width, divider and early-reset faults | SIGNOFF OPEN |
 | signoff/channel_layout.toml | analog | DRC, LVS, extraction and LEF of every drawn cell, tz_band on channel alone (`signoff/channel_layout.limits.toml`); the well-join fault | SIGNOFF PASS |
 
 The planted faults are patches in `tests/faults/`. The replica-width fault
@@ -359,12 +364,82 @@ on entering BOOST, and the sequencer bench counts 980 failures with it
 draws the n-well of XM2 into that of XM1, which joins in to vp, and LVS of
 feedback catches it.
 
+### 6.1 Sequencer through the stock flow
+
+The sequencer is placed and routed by the stock OpenROAD-flow-scripts in
+$FLOW_HOME on their ihp-sg13g2 platform. `make flow` runs
+`tools/sequencer_flow.py`, which calls the flow's make with `flow/config.mk`
+(a no-op when the results are up to date) and then judges the routed block.
+The flow works in build/flow, and the final netlist is
+build/flow/results/ihp-sg13g2/wake_sequencer/base/6_final.v. The flow's make
+does not follow its variables, so the script clears build/flow first when a
+file in `flow/` or the RTL has changed. The settings that differ from the
+platform's are given in the following table.
+
+| Setting | Value |
+|---|---|
+| CORNERS | slow and fast, the kit's Liberty at 1.08 V and 125 C and at 1.32 V and -40 C |
+| SYNTH_HDL_FRONTEND | slang |
+| CORE_UTILIZATION, PLACE_DENSITY | 20 %, 0.60 |
+| MAKE_TRACKS | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, the cells' grid |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8 (the kit's fanout limit), 100 um |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, and `flow/post_cts.tcl` reads the SDC again with the tree built and repairs timing |
+| HOLD_SLACK_MARGIN | 0.1 ns |
+| FASTROUTE_TCL | layer adjustment of 0.3 on Metal2 to Metal5 |
+| FILL_CELLS | sg13g2_fill_1 and sg13g2_fill_2, no decap cells |
+| NUM_CORES, OR_SEED | 2, 7 |
+
+`flow/constraint.sdc` sets clk to 100 ns (10 MHz) with 0.2 ns of setup and
+0.05 ns of hold uncertainty, a derate of 0.95 early and 1.05 late, an
+sg13g2_buf_4 driving every input and 10 fF on every output. rst_n and sleep
+are asynchronous. Their paths to the set and reset pins of the registers and
+to the enable of the clock gate are bounded to 20 ns, with no hold or removal
+check, because every register except sleep_meta leaves reset with D equal to
+Q and sleep_sync filters sleep_meta. boost_cycles and settle_cycles are
+static settings that may change only while sleep is high. They get an input
+delay of 20 ns for setup and no hold check. The outputs get an output delay
+of 20 ns.
+
+The routed block holds 107 cells (fill left out) on a die of 59.7 by 59.7 um
+at 25 % utilization. They are listed in the following table.
+
+| Cells | Count |
+|---|---|
+| flip-flops, sg13g2_dfrbpq_1 | 16 |
+| clock gate sg13g2_slgcp_1, instantiated in the RTL | 1 |
+| clock tree buffers | 5 |
+| buffers added at the ports and for timing | 21 |
+| inverters | 8 |
+| other gates | 56 |
+
+The script reads the detailed router's violation count from the route step's
+metrics and runs check_antennas on the final layout. It then opens one
+OpenROAD session for each corner, with only that corner's Liberty, the SDC,
+`set_timing_derate -early 0.95 -late 1.05` and the SPEF of the flow's
+extraction. A session fails unless every driver is annotated and check_setup
+reports nothing. It counts the max slew, capacitance and fanout violators and
+takes the least setup and hold slack. The router left no violation and
+check_antennas found none. `signoff sim signoff/channel.toml sequencer_flow
+--corner tt --samples 0` printed the figures in the next table. The least
+setup slack is that of the 20 ns bound on rst_n.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| slew, capacitance and fanout violations | 0 | 0 |
+| worst setup slack | 19.04 ns | 19.60 ns |
+| worst hold slack | 0.395 ns | 0.135 ns |
+
+A whole run of the flow takes about a minute on two cores, and a call with
+nothing changed about 5 s.
+
 ## 7. Requirements
 
 The flow runs on ngspice 45 with the OSDI models of the IHP SG13G2 PDK under
 $PDK_ROOT, xschem, Magic, Icarus Verilog 13 (with ngspice's ivlng
-co-simulation library), Yosys with read_slang, Verilator, GNU make and patch,
-and Python 3 with numpy, pytest and the klayout module. `.ci/run` installs
+co-simulation library), Yosys with read_slang, Verilator, OpenROAD with
+OpenROAD-flow-scripts under $FLOW_HOME, GNU make and patch, and Python 3 with
+numpy, pytest and the klayout module. `.ci/run` installs
 make, patch and Python's venv module from the distribution, and numpy, pytest
 and klayout into a virtual environment under `build/`, and checks that the
-rest is present.
+rest is present, except for OpenROAD and $FLOW_HOME, whose absence stops
+`tools/sequencer_flow.py` with an error.
