@@ -226,19 +226,28 @@ noise, wake) outside CI at corners where the ranges cross: the passives at
 wcs and bcs against tt, ss at 1.08 V and 0 C, and ff at 1.32 V and 70 C
 (`benches/crossings.toml`), and the corners of the specification at the other
 end of the supply or temperature range. It writes every run's output to
-`build/crossings/summary.txt` and fails if any run fails. Its last run was
-on the schematic as it stood before the layout (one device for each resistor
-and capacitor, with estimated wire loads), and it met every row. It has not
-been run on the extraction.
+`build/crossings/summary.txt` and fails if any run fails. Its last run, on
+2026-12-24, was on the extraction of the drawn channel (the stability deck
+with extracted leaves and ideal top wiring, as in CI). Of its 40 runs, 39
+met their rows. The wake run at ff_hot and 1.08 V printed a settle error of
+0.044 mV, which signoff did not judge, because a figure that small looked to
+it as if it lacked its unit's prefix, so `make crossings` failed. The value
+is right (out_end 0.53609 V against out_dc 0.53604 V), and the wake and
+wake_rails benches now list settle_error_mv under as_printed. That point,
+rerun alone by `signoff sim benches/crossings.toml wake --corner ff_hot --at
+vdd=1.08`, met the row at 0.044 mV. The worst value of each figure is given
+in the following table.
 
 | Figure | Worst | Where |
 |---|---|---|
-| phase margin, active and reset | 84.4 deg | ff_hot at 1.08 V |
-| Req at 2 nA | 280.8 to 350.2 MOhm | ff_hot at 0 C, ss_hot at 1.32 V |
+| phase margin, active | 83.4 deg | tt, passives bcs; ff_hot at 1.08 V |
+| phase margin, reset | 83.9 deg | tt, passives bcs; ff_hot at 1.08 V |
+| Req at 2 nA | 281.1 to 350.6 MOhm | ff_hot at 0 C, ss_hot at 1.32 V |
 | sink headroom | 146 mV | ss, passives bcs, 1.08 V, 0 C |
-| tz_band deviation | 0.88 dB | ff, passives wcs, 1.32 V, 70 C |
-| input noise at 1 MHz | 87.6 fA/rtHz | ff_hot at 1.08 V |
-| wake error 20 us after sleep falls | 0.98 mV | ff_hot at 1.08 V |
+| tz_band deviation | 0.92 dB | tt, passives wcs |
+| input noise at 1 MHz | 89.2 fA/rtHz | ff_hot at 1.08 V |
+| wake error 20 us after sleep falls | 1.39 mV | ss_hot at 1.32 V |
+| wake error, the run that failed | 0.044 mV, not judged | ff_hot at 1.08 V |
 
 ## 4. Layout
 
