@@ -202,3 +202,35 @@ converged, so the first attempt is held to 200 iterations and the sweep
 points keep 2000. The parameter file at ss_hot came out the same with
 either limit (``signoff sim`` of the parameter tool at ss_hot and ff_hot on
 the extraction).
+
+15. Hold at the fast corner after the clock tree
+================================================
+
+After clock tree synthesis the flow's post-CTS repair found the path into
+sleep_sync/D with 0.073 ns of hold slack at the fast corner, under the flow's
+margin of 0.1 ns. The repair added one hold buffer on that path, and the
+routed block has 0.135 ns of hold slack at the fast corner with the 5 %
+derate (``make flow``, ``tools/sequencer_flow.py``).
+
+16. The flow's Liberty and the kit's
+====================================
+
+The ihp-sg13g2 platform of the flow carries its own copy of the standard-cell
+Liberty, an older revision than the kit's, which differs in footprints and
+capacitance ranges. ``flow/config.mk`` points LIB_FILES, SLOW_LIB_FILES and
+FAST_LIB_FILES at the kit's Liberty, so the block is synthesised, repaired
+and timed with the views that the kit ships. The cell LEF is still the
+platform's.
+
+17. Reports of a clean flow run
+===============================
+
+A clean run leaves the flow's route DRC report and antenna log empty, so they
+cannot be told from reports that were never written. ``tools/sequencer_flow.py``
+reads the violation count from the route step's metrics (5_2_route.json) and
+runs check_antennas itself. The fanout count function of this OpenROAD build
+crashed a one-corner session with signal 11, so the script counts violators
+from ``report_check_types -violators``. With only a max-delay bound on rst_n
+and sleep, check_setup warned of two unconstrained inputs, so they also get
+an input delay of 0 ns and the bound still replaces their recovery and setup
+checks.
