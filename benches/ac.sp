@@ -30,5 +30,12 @@ let ideal = 1/(2*pi*frequency*500f)
 let dev = abs(db(zt) - db(ideal))
 meas ac tz_error_db max dev from=100k to=10meg
 meas ac tz_1mhz_db find dev at=1meg
+
+* record for the datasheet curves
+let zt_dbohm = db(zt)
+let ideal_dbohm = db(ideal)
+set wr_singlescale
+set wr_vecnames
+wrdata ac_tz.txt zt_dbohm ideal_dbohm
 .endc
 .end

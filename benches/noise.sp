@@ -31,5 +31,14 @@ print in_fa_rthz
 noise v(out) itest lin 1 10meg 10meg
 let in_fa_10mhz = inoise_spectrum * 1e15
 print in_fa_10mhz
+
+* record for the datasheet curves; a noise sweep leaves its integrated
+* plot current, so the spectrum is one plot back
+noise v(out) itest dec 10 10k 100meg
+setplot previous
+let in_noise_fa_rthz = inoise_spectrum * 1e15
+set wr_singlescale
+set wr_vecnames
+wrdata noise_in.txt in_noise_fa_rthz
 .endc
 .end

@@ -65,5 +65,16 @@ let gen_least = vecmin(v(x1.gen1))
 let gen_least = gen_least < vecmin(v(x1.gen2)) ? gen_least : vecmin(v(x1.gen2))
 let sink_headroom_mv = 1000 * (gen_least - v(sat)[0])
 print sink_headroom_mv
+
+* record of the plus and minus 2 nA part for the datasheet curves, vsweep 5
+* to 9, with the input current of bin from its pwl; the record needs a scale
+* of its own length
+let sweep_v = v(sweep)[100,180]
+let in_na = 2 - 2 * abs(sweep_v - 7)
+let out_v = v(out)[100,180]
+setscale sweep_v
+set wr_singlescale
+set wr_vecnames
+wrdata req_dc.txt in_na out_v
 .endc
 .end

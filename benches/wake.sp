@@ -7,7 +7,7 @@
 
 .control
 set num_threads=1
-save out x1.vcm reset half
+save out x1.vcm reset half pd boost ready_a
 tran 1n 40u 0 5n
 meas tran out_dc find v(out) at=2n
 meas tran vcm_dc find v(x1.vcm) at=2n
@@ -19,5 +19,12 @@ let release_us = t_release * 1e6 - 20
 let vcm_release_error_mv = 1000 * abs(vcm_release - vcm_dc)
 let settle_error_mv = 1000 * abs(out_end - out_dc)
 print release_us vcm_release_error_mv settle_error_mv
+
+* record for the datasheet curves
+let vcm = v(x1.vcm)
+let ready = v(ready_a)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt out pd boost reset ready vcm
 .endc
 .end
