@@ -14,7 +14,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 COSIM      := build/rtl/wake_sequencer_cosim.vvp
 LAYOUTS    := $(CELLS:%=build/layout/%.gds) build/layout/channel.gds
 
-.PHONY: all schematics netlist rtl layout rules coupling function test pytest signoff crossings mismatch clean
+.PHONY: all schematics netlist rtl layout rules coupling function test pytest signoff crossings mismatch curves clean
 .SECONDARY: $(SCHEMATICS) $(CELLS:%=cells/%.sym)
 
 all: function
@@ -107,6 +107,35 @@ mismatch: netlist rtl layout
 	  cp build/signoff/channel.sim.req/spec/values.csv build/mismatch/req_$$corner.csv || failed=1; \
 	  $(PYTHON) tools/spread.py req_mismatch build/mismatch/req_$$corner.csv || failed=1; \
 	done; exit $$failed
+
+# datasheet plots from the benches' records, outside CI; each entry is
+# CONFIG:BENCH:CORNER:RECORD, and each run leaves its record in its own folder
+CURVE_RUNS := signoff/channel.toml:ac:tt:ac_tz.txt \
+              signoff/channel.toml:ac:ss_cold:ac_tz.txt \
+              signoff/channel.toml:ac:ss_hot:ac_tz.txt \
+              signoff/channel.toml:ac:ff_hot:ac_tz.txt \
+              signoff/channel.toml:noise:tt:noise_in.txt \
+              signoff/channel.toml:req:tt:req_dc.txt \
+              benches/curves.toml:req_tune:tt:req_tune.txt \
+              signoff/channel.toml:wake:tt:wake.txt
+
+curves: netlist rtl layout
+	@rm -rf build/curves
+	@mkdir -p build/curves
+	@set -e; for run in $(CURVE_RUNS); do \
+	  config=$${run%%:*}; rest=$${run#*:}; bench=$${rest%%:*}; rest=$${rest#*:}; \
+	  corner=$${rest%%:*}; record=$${rest#*:}; \
+	  log=build/curves/$${bench}_$$corner.log; \
+	  $(SIGNOFF) sim $$config $$bench --corner $$corner --samples 0 --out build/curves/run/$${bench}_$$corner \
+	    > $$log 2>&1 || { cat $$log; exit 1; }; \
+	  cat $$log; \
+	  cp build/curves/run/$${bench}_$$corner/spec/$$bench/$$corner/$$record build/curves/$${bench}_$$corner.txt; \
+	done
+	$(PYTHON) tools/curves.py \
+	  --ac tt=build/curves/ac_tt.txt --ac ss_cold=build/curves/ac_ss_cold.txt \
+	  --ac ss_hot=build/curves/ac_ss_hot.txt --ac ff_hot=build/curves/ac_ff_hot.txt \
+	  --noise tt=build/curves/noise_tt.txt --transfer tt=build/curves/req_tt.txt \
+	  --req-tune tt=build/curves/req_tune_tt.txt --wake tt=build/curves/wake_tt.txt --out doc/plots
 
 clean:
 	rm -rf build
