@@ -21,6 +21,7 @@ TRANSFER_COLUMNS = ["sweep_v", "in_na", "out_v"]
 REQ_TUNE_COLUMNS = ["ib_na", "req_mohm"]
 WAKE_COLUMNS = ["time", "out", "pd", "boost", "reset", "ready", "vcm"]
 LOGIC = ["pd", "boost", "reset", "ready"]
+STYLES = ["-", "--", "-.", ":"]
 
 
 class RecordError(ValueError):
@@ -185,12 +186,12 @@ def save(figure, path, sources):
 
 def plot_transimpedance(records):
     figure, axes = new_figure()
-    for corner, record in records.items():
-        axes.loglog(record["frequency"], 10 ** (record["zt_dbohm"] / 20) / 1e3, label=corner)
+    for style, (corner, record) in zip(STYLES * 4, records.items()):
+        axes.loglog(record["frequency"], 10 ** (record["zt_dbohm"] / 20) / 1e3, style, label=corner)
     first = next(iter(records.values()))
-    axes.loglog(first["frequency"], 10 ** (first["ideal_dbohm"] / 20) / 1e3, "k--", linewidth=1,
+    axes.loglog(first["frequency"], 10 ** (first["ideal_dbohm"] / 20) / 1e3, "k", linewidth=0.8,
                 label="1/(2 pi f 500 fF)")
-    axes.axvspan(*BAND, color="0.93", zorder=0)
+    axes.axvspan(*BAND, color="0.93", zorder=0, label="100 kHz to 10 MHz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|Zt| (kOhm)")
     axes.grid(True, which="both", linewidth=0.3)
@@ -200,10 +201,10 @@ def plot_transimpedance(records):
 
 def plot_deviation(records):
     figure, axes = new_figure()
-    for corner, record in records.items():
-        axes.semilogx(record["frequency"], deviation_db(record),
-                      label=f"{corner}, {largest_deviation_db(record):.2f} dB in band")
-    axes.axvspan(*BAND, color="0.93", zorder=0)
+    for style, (corner, record) in zip(STYLES * 4, records.items()):
+        axes.semilogx(record["frequency"], deviation_db(record), style,
+                      label=f"{corner}, at most {largest_deviation_db(record):.2f} dB in band")
+    axes.axvspan(*BAND, color="0.93", zorder=0, label="100 kHz to 10 MHz")
     axes.axhline(0, color="k", linewidth=0.5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|Zt| less 1/(2 pi f 500 fF) (dB)")
@@ -218,7 +219,7 @@ def plot_noise(records):
         frequency, noise = record["frequency"], record["in_noise_fa_rthz"]
         at_1mhz = float(np.interp(math.log10(1e6), np.log10(frequency), noise))
         axes.loglog(frequency, noise, label=f"{corner}, {at_1mhz:.1f} fA/rtHz at 1 MHz")
-    axes.axvspan(*BAND, color="0.93", zorder=0)
+    axes.axvspan(*BAND, color="0.93", zorder=0, label="100 kHz to 10 MHz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input current noise (fA/rtHz)")
     axes.grid(True, which="both", linewidth=0.3)
@@ -268,6 +269,11 @@ def plot_wake(records):
             logic.plot(time, 1.5 * (len(LOGIC) - 1 - level) + 0.9 * high, linewidth=1)
         logic.set_yticks([1.5 * (len(LOGIC) - 1 - level) + 0.45 for level in range(len(LOGIC))])
         logic.set_yticklabels(LOGIC)
+        release = 1e6 * falling_edge(record["time"], record["reset"], 0.5 * float(np.max(record["reset"])), 20e-6)
+        for axes in (analog, logic):
+            axes.axvline(release, color="0.5", linewidth=0.8, linestyle=":")
+        analog.annotate(f"reset released at {release:.2f} us", (release, 0.3), xytext=(4, 0),
+                        textcoords="offset points", fontsize=8)
     analog.set_ylabel("voltage (V)")
     analog.grid(True, linewidth=0.3)
     analog.legend(fontsize=8, loc="lower right")

@@ -324,6 +324,7 @@ targets are listed in the next table.
 | coupling | the drawn coupling from the control lines to in, vp, gen1 and gen2 (`tools/coupling.py`) |
 | mismatch | req on the extraction over 300 fixed-seed samples at ss_cold and ss_hot, outside CI |
 | crossings | the shortest bench of each block at the crossings of the ranges, outside CI |
+| curves | the plots in doc/plots from the records of ac (four corners), noise, req, req_tune and wake (tt), outside CI (`tools/curves.py`) |
 
 ## 6. Sign-off
 
