@@ -28,7 +28,8 @@ ac dec 50 10k 100meg
 let zt = v(out)/i(vmeas)
 let ideal = 1/(2*pi*frequency*500f)
 let dev = abs(db(zt) - db(ideal))
-meas ac tz_error_db max dev from=100k to=10meg
+* the band ends a little past 10 MHz so that the 10 MHz point is in it
+meas ac tz_error_db max dev from=100k to=10.05meg
 meas ac tz_1mhz_db find dev at=1meg
 
 * record for the datasheet curves

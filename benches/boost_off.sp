@@ -54,7 +54,9 @@ print boost_off1_max_pa
 dc vgen2 -0.1 0.1 0.02
 let off2 = abs(i(vgen2))
 let boost_off2_max_pa = 1e12 * vecmax(off2)
-let boost_off_max_pa = boost_off2_max_pa > $up_off1 ? boost_off2_max_pa : $up_off1
+* the larger of the two legs, written out because ngspice reads > in a
+* control line as redirection
+let boost_off_max_pa = (boost_off2_max_pa + $up_off1 + abs(boost_off2_max_pa - $up_off1)) / 2
 print boost_off2_max_pa boost_off_max_pa
 .endc
 .end

@@ -57,12 +57,15 @@ let out_at_plus_2na = v(out)[140]
 let out_at_minus_2na = v(out)[180]
 let step_zero = abs(v(out)[120] - v(out)[160])
 let step_end = abs(v(out)[100] - v(out)[180])
-let hysteresis_mv = 1000 * (step_zero > step_end ? step_zero : step_end)
+* the larger of the two steps; ngspice reads > and < in a control line as
+* redirection, so max and min are written out
+let hysteresis_mv = 1000 * (step_zero + step_end + abs(step_zero - step_end)) / 2
 print out_at_plus_2na out_at_minus_2na hysteresis_mv
 
 * sink headroom, the least generator voltage less 4 Ut of saturation
 let gen_least = vecmin(v(x1.gen1))
-let gen_least = gen_least < vecmin(v(x1.gen2)) ? gen_least : vecmin(v(x1.gen2))
+let gen2_least = vecmin(v(x1.gen2))
+let gen_least = (gen_least + gen2_least - abs(gen_least - gen2_least)) / 2
 let sink_headroom_mv = 1000 * (gen_least - v(sat)[0])
 print sink_headroom_mv
 

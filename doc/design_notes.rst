@@ -234,3 +234,21 @@ from ``report_check_types -violators``. With only a max-delay bound on rst_n
 and sleep, check_setup warned of two unconstrained inputs, so they also get
 an input delay of 0 ns and the bound still replaces their recovery and setup
 checks.
+
+18. Comparisons in the decks' control lines
+===========================================
+
+ngspice reads ``>`` and ``<`` in a control line as redirection of its output.
+In the req deck, ``hysteresis_mv`` took the smaller of its two steps and
+wrote a file named step_end, and the least generator voltage came from gen1
+alone, with the message "vecmin(v(x1.gen2)): No such file or directory". In
+the boost_off deck the judged figure boost_off_max_pa was gen2's leg alone.
+The larger and the smaller of two values are now written out as
+(a + b +- abs(a - b))/2. boost_off printed the same figures as before at tt,
+ff_hot and ss_cold, because the two legs are drawn alike and carry the same
+current, and the least generator voltage was gen1's at tt before and after.
+The ac deck's band ended at to=10meg, which left the 10 MHz point out where
+the largest deviation sits at the slow and fast corners (0.9374 against
+0.9403 dB at ss_hot). The band now ends at 10.05 MHz, between the 10 MHz
+point and the next one at 10.47 MHz. Each of these was found by reading the
+records written for the datasheet's curves.
