@@ -1,0 +1,688 @@
+=====================================================
+SG13G2 capacitive-feedback transimpedance channel
+=====================================================
+
+1. Design
+=========
+
+The channel is a hard analog macro for IHP SG13G2 at 1.2 V. It reads a
+contactless conductance probe on a waveguide of a silicon-photonics monitor
+chip, excited from 100 kHz to 10 MHz, and turns the probe current into a
+voltage with a transimpedance of 1/(2 pi f Cf), 318 kOhm at 1 MHz. A
+two-stage Miller OTA holds in at the common-mode voltage vcm, and its output
+returns to in through a 500 fF cap_cmim feedback capacitor Cf. The probe
+reaches in through 1 pF, and the output drives 1 pF.
+
+DC feedback is a tunable super-linear pseudo-resistor: two antiparallel
+sg13_lv_pmos, each in its own n-well, driven through an rppd divider of ratio
+N = 4 and gated by floating generators whose replica transistors carry the
+bias current I_B. Its small-signal resistance Req is about 300 MOhm at
+I_B = 2 nA, which sets a feedback time constant near 150 us, and it falls as
+1/I_B. A DC input current of a nanoampere moves the output by a fraction of
+the rail only, because the resistance falls as the voltage across it grows
+(section 5.3).
+
+The channel sleeps between control steps. In power-down every branch that
+draws from vdd is cut, and out is parked at vss. On waking, a boost leg adds
+15 x I_B to each generator, a reset switch holds Cf at its DC charge, and a
+bypass recharges the vcm filter. The SystemVerilog sequencer
+``wake_sequencer`` times the three phases from a 10 MHz clock, so the output
+is within 5 mV of its DC point 20 us after sleep falls.
+
+The macro holds five leaf cells and six standard cells that buffer the
+control lines. The leaves are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Cell
+     - Contents
+   * - ota
+     - NMOS input pair, PMOS mirror load, PMOS second stage, Miller Cc with
+       rppd nulling resistor, sleep switches
+   * - feedback
+     - Cf, pseudo-resistor XM1 and XM2, replicas XMP1 and XMP2, divider R1
+       to R3 from 10 kOhm units with sleep switches, reset switch
+   * - bias_mirror
+     - ibias diode and OTA bias line, thick-oxide ib diode and the two
+       2 nA generator sinks
+   * - boost_leg
+     - two thick-oxide 15 x I_B mirrors steered into gen1 and gen2 or into
+       vdd
+   * - common_mode
+     - rppd divider and 1 MOhm filter, tap vcm_ret, 5 pF filter capacitor,
+       bypass switch, sleep switches
+
+2. Pins
+=======
+
+The pins of ``channel`` and of ``wake_sequencer`` are listed in the following
+table. The sequencer's outputs pd, boost and reset drive the channel's pins
+of the same names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 20 46
+
+   * - Pin
+     - Direction
+     - Nominal
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.2 V (1.08 to 1.32 V)
+     - one supply for analog and logic
+   * - in
+     - analog
+     - vcm
+     - probe input, virtual ground
+   * - out
+     - analog
+     - vcm, 0.4 Vpp in band
+     - output into 1 pF
+   * - ib
+     - bias, sunk
+     - 2 nA
+     - sets Req, keeps flowing in power-down
+   * - ibias
+     - bias, sunk
+     - 10 uA
+     - OTA reference, disconnected in power-down
+   * - pd, reset, boost
+     - input
+     -
+     - from the sequencer, 1 = asserted
+   * - clk
+     - input
+     - 10 MHz
+     - sequencer clock
+   * - rst_n
+     - input
+     -
+     - asynchronous reset of the sequencer, active low
+   * - sleep
+     - input
+     -
+     - power-down request, 1 = sleep, asynchronous
+   * - boost_cycles[5:0]
+     - input
+     - 32
+     - boost phase in clock cycles, static
+   * - settle_cycles[5:0]
+     - input
+     - 48
+     - settle phase in clock cycles, static
+   * - ready
+     - output
+     -
+     - 1 once the reset is released
+
+The bias currents ib and ibias are sunk by the macro from a current source
+of the chip, such as a PMOS mirror on a supply of its own. boost_cycles and
+settle_cycles may change only while sleep is high.
+
+3. Operating modes and timing
+=============================
+
+The sequencer has four states. A rising sleep sets SLEEP asynchronously,
+whatever the state, and a falling sleep is taken in by a two-stage
+synchroniser. The clock enters through one kit clock gate (sg13g2_slgcp_1)
+that is open only in BOOST and SETTLE, so no register toggles in SLEEP or
+ACTIVE. The states are listed in the following table, with their lengths at
+10 MHz and the nominal counts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 8 8 8 24 30
+
+   * - State
+     - pd
+     - boost
+     - reset
+     - ready
+     - Length
+     - Channel
+   * - SLEEP
+     - 1
+     - 0
+     - 1
+     - 0
+     - while sleep is 1
+     - every branch from vdd cut, out at vss
+   * - BOOST
+     - 0
+     - 1
+     - 1
+     - 0
+     - boost_cycles, 3.2 us
+     - generators charged at 16 x I_B, loop closed through the reset switch
+       with gain N, vcm filter bypassed
+   * - SETTLE
+     - 0
+     - 0
+     - 1
+     - 0
+     - settle_cycles, 4.8 us
+     - generators relax to I_B with the reset still closed
+   * - ACTIVE
+     - 0
+     - 0
+     - 0
+     - 1
+     - until sleep rises
+     - transimpedance amplifier
+
+A count of 0 skips its phase. The timing of the wake-up is given in the next
+table (wake bench, section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Event after sleep falls (10 MHz, counts 32 and 48)
+     - Time
+   * - end of BOOST
+     - 3.41 us
+   * - reset released, ready rises
+     - 8.21 us
+   * - output within 5 mV of its DC point
+     - by 20 us at every corner
+
+The sequencer is placed and routed by the stock OpenROAD flow for
+ihp-sg13g2 (107 cells without fill on a 59.7 um square). Its timing with a
+5 % derate is given in section 4.
+
+4. Electrical characteristics
+=============================
+
+The corners are listed in the following table. The slow corners take the
+passives (res, cap and hbt) at wcs and the fast corner at bcs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - 0 C
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.08 V
+     - 70 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.32 V
+     - 70 C
+     - bcs
+
+.. electrical-table-start
+
+..  The table below is written by tools/datasheet_table.py; edit the runs, not the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 15 8 8 8 8 11 10 6
+
+   * - Parameter
+     - Conditions
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - Limit
+     - Source
+     - Run
+   * - largest deviation of the transimpedance from 1/(2 pi f 500 fF) from 100 kHz to 10 MHz, 1 pF source, extracted
+     - every corner
+     - 0.109
+     - 0.109
+     - 0.940
+     - dB
+     - at most 3
+     - extraction
+     - A
+   * - low-frequency Req at I_B = 2 nA, untrimmed, slope of a DC sweep of the input current across zero
+     - every corner
+     - 287
+     - 309
+     - 353
+     - MOhm
+     - at least 100 and at most 1000
+     - extraction
+     - A
+   * - low-frequency Req at I_B = 2 nA in every mismatch sample
+     - ss_cold, ss_hot, 60 mismatch samples
+     - 238
+     - -
+     - 389
+     - MOhm
+     - at least 100 and at most 1000
+     - extraction
+     - A
+   * - input-referred current noise at 1 MHz from .noise, extracted
+     - every corner
+     - 77.9
+     - 79.6
+     - 89.0
+     - fA/rtHz
+     - at most 300
+     - extraction
+     - A
+   * - output against its DC operating point 20 us after power-down is released, no input, sequencer acting
+     - every corner
+     - 0.599
+     - 0.599
+     - 1.33
+     - mV
+     - at most 5
+     - extraction
+     - A
+   * - wake-up settling in every mismatch sample
+     - ss_cold, ss_hot, 20 mismatch samples
+     - 0.594
+     - -
+     - 1.06
+     - mV
+     - at most 5
+     - extraction
+     - A
+   * - active supply current at typical
+     - tt
+     - 500
+     - 500
+     - 500
+     - uA
+     - at most 1200
+     - extraction
+     - A
+   * - power-down supply current at 70 C, typical process
+     - tt, temp 70, vdd 1.32
+     - 65.7
+     - 65.7
+     - 65.7
+     - nA
+     - at most 1000
+     - extraction
+     - A
+   * - model against transistors on transimpedance at 1 MHz
+     - every corner
+     - 0.00710
+     - 0.00750
+     - 0.00780
+     - dB
+     - at most 0.5
+     - model against extraction
+     - A
+   * - transimpedance at 1 MHz against 1/(2 pi f 500 fF) in a transient after wake-up by the sequencer
+     - tt
+     - 0.107
+     - 0.107
+     - 0.107
+     - dB
+     - at most 1.5
+     - extraction
+     - A
+   * - transimpedance at 1 MHz against 1/(2 pi f 500 fF) in a transient after wake-up by the sequencer
+     - every corner
+     - 0.107
+     - 0.107
+     - 0.935
+     - dB
+     - at most 1.5
+     - extraction
+     - A
+   * - phase margin of the transimpedance loop, active, 1 pF source and 1 pF load
+     - every corner
+     - 82.8
+     - 86.1
+     - 90.3
+     - deg
+     - at least 45
+     - extracted leaves, ideal top wiring
+     - A
+   * - phase margin of the loop while the reset switch is closed during wake-up
+     - every corner
+     - 83.3
+     - 87.0
+     - 90.7
+     - deg
+     - at least 45
+     - extracted leaves, ideal top wiring
+     - A
+   * - failures of the self-checking sequencer bench around the model
+     - Icarus, model parameters of tt
+     - 0
+     - 0
+     - 0
+     - 
+     - at most 0
+     - RTL around the model
+     - A
+   * - sequencer outputs unknown after reset in Icarus
+     - Icarus
+     - 0
+     - 0
+     - 0
+     - 
+     - at most 0
+     - RTL in Icarus
+     - A
+   * - routing and DRC violations of the sequencer after the stock OpenROAD flow
+     - slow and fast Liberty
+     - 0
+     - 0
+     - 0
+     - 
+     - at most 0
+     - routed netlist
+     - A
+   * - worst setup or hold slack at the slow corner with a 5% derate
+     - slow Liberty, 1.08 V, 125 C
+     - 0.395
+     - 0.395
+     - 0.395
+     - ns
+     - at least 0
+     - routed netlist
+     - A
+   * - worst setup or hold slack at the fast corner with a 5% derate
+     - fast Liberty, 1.32 V, -40 C
+     - 0.135
+     - 0.135
+     - 0.135
+     - ns
+     - at least 0
+     - routed netlist
+     - A
+   * - THD at 0.4 Vpp output and 1 MHz, no DC input, on transistors (stretch)
+     - every corner
+     - -75.3
+     - -75.2
+     - -72.8
+     - dB
+     - at most -40
+     - extraction
+     - A
+   * - distance of the output from either rail with 2 nA of DC input and 0.4 Vpp at 1 MHz, on the model (stretch)
+     - every corner
+     - 0.119
+     - 0.218
+     - 0.257
+     - V
+     - at least 0.1
+     - model
+     - A
+   * - THD with 2 nA of DC input and 0.4 Vpp at 1 MHz, on the model (stretch)
+     - every corner
+     - -60.3
+     - -56.2
+     - -31.8
+     - dB
+     - at most -34
+     - model
+     - A
+   * - output against its DC operating point 20 us after power-down is released, vcm at a rail when sleep falls
+     - every corner, rail_level 0 and 1
+     - 0.587
+     - 0.587 to 0.616
+     - 1.35
+     - mV
+     - at most 5
+     - extraction
+     - A
+   * - off-current of the boost leg into gen1 or gen2, nodes held at a replica's rest voltage and 100 mV either side
+     - every corner
+     - 0.000809
+     - 0.0145
+     - 0.211
+     - pA
+     - at most 20
+     - extracted leaves
+     - A
+
+The runs named in the last column are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Run
+     - Command and netlist
+   * - A
+     - signoff run signoff/channel.toml
+.. electrical-table-end
+
+5. Main curves
+==============
+
+The curves are drawn by ``tools/curves.py`` from the records that the benches
+write next to their logs. ``make curves`` runs each bench with
+``signoff sim signoff/channel.toml BENCH --corner CORNER --samples 0`` on the
+extraction of the drawn channel, gathers the records in build/curves and
+writes the plots. The plots below come from its run of 2026-12-24. Every run
+was at tt, except the transimpedance, which ran at all four corners.
+
+5.1 Transimpedance
+------------------
+
+The transimpedance from the probe source through 1 pF follows the ideal
+1/(2 pi f 500 fF) over the band. At the slow and fast corners the curves
+shift by the +-10 % of the cap_cmim corners, which moves Cf. The largest
+deviation over 100 kHz to 10 MHz is 0.11 dB at tt and 0.94 dB at ss_hot
+(section 4).
+
+.. image:: plots/transimpedance.png
+   :alt: Transimpedance against frequency at tt, ss_cold, ss_hot and ff_hot
+
+.. image:: plots/transimpedance_deviation.png
+   :alt: Deviation of the transimpedance from the ideal line at four corners
+
+5.2 Input noise
+---------------
+
+The input-referred current noise from .noise at tt is 79.6 fA/rtHz at
+1 MHz. Above a few megahertz it rises with frequency, because the OTA's
+voltage noise acts on the capacitance at in.
+
+.. image:: plots/noise.png
+   :alt: Input-referred current noise against frequency at tt
+
+5.3 DC transfer
+---------------
+
+The DC sweep of the input current over +-2 nA, up and back down, shows the
+super-linear pseudo-resistor. The slope at zero is 304 MOhm, and at +-2 nA
+the output has moved only 0.26 V, where a linear 300 MOhm would need 0.6 V.
+The two directions lie on one curve (hysteresis below 0.001 mV).
+
+.. image:: plots/transfer.png
+   :alt: Output against DC input current from -2 nA to 2 nA at tt
+
+5.4 Req against I_B
+-------------------
+
+Req was measured at ten values of I_B from 20 pA to 20 nA with a test
+current of I_B/100 about zero (``benches/req_tune.sp`` in
+``benches/curves.toml``). It follows 1/I_B within 2.2 % from 200 pA to
+20 nA. Below 200 pA it falls under the 1/I_B line (-8 % at 100 pA, -41 % at
+20 pA, 18.3 GOhm), and the output at zero current rises by 37 mV, which
+fits a few picoamperes of leakage flowing through the pseudo-resistor.
+
+.. image:: plots/req_tune.png
+   :alt: Req against I_B from 20 pA to 20 nA at tt
+
+The values are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - I_B (nA)
+     - 0.02
+     - 0.05
+     - 0.1
+     - 0.2
+     - 0.5
+     - 1
+     - 2
+     - 5
+     - 10
+     - 20
+   * - Req (MOhm)
+     - 18260
+     - 10160
+     - 5681
+     - 2993
+     - 1224
+     - 615.7
+     - 308.9
+     - 124.2
+     - 62.48
+     - 31.59
+
+5.5 Wake-up
+-----------
+
+The wake transient is the wake bench at tt: the sequencer in d_cosim drives
+the drawn channel, and sleep falls at 20 us. out rests at vss in
+power-down, rises in BOOST, where the loop has gain N, and is at its DC
+point when the reset is released at 28.21 us. The error 20 us after sleep
+falls is 0.60 mV at tt.
+
+.. image:: plots/wake.png
+   :alt: Wake transient at tt with pd, boost, reset and ready
+
+6. Layout
+=========
+
+The macro is 180 um by 213 um (0.0383 mm2). Each leaf and the top cell are
+drawn by a Magic Tcl script of their own in ``layout/``, from the kit's
+device generators and wires at given coordinates. The analog pins are on the
+west edge (in on Metal3, out on Metal4, ib and ibias on Metal2), the control
+pins pd, reset and boost on the east edge (Metal3), and vdd and vss are 6 um
+Metal3 straps along the north and south edges. A substrate ring encloses the
+macro.
+
+.. image:: plots/channel_layout.png
+   :alt: Layout of channel
+
+Matching follows the circuit. M1 is the centre finger of twelve MP1 fingers
+in one well on vp, and M2 sits in a small well of its own between two wells
+of six MP2 fingers. The divider is one interdigitated row of 10 kOhm rppd
+units, so N is a count of units. The OTA's input pair is ABBA with dummies.
+in, vp, gen1 and gen2 are short, shielded by vss, and clear of every control
+line. The checks of the drawn macro are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck (``signoff run signoff/channel_layout.toml``)
+     - no violation in any leaf or in channel
+   * - LVS, the same run
+     - every leaf and channel match
+   * - wiring capacitance of the extraction of channel
+     - 1406 fF
+   * - largest drawn coupling from a control line to in, vp, gen1 or gen2
+       (``make coupling``)
+     - 0.057 fF, reset to in
+   * - largest distance from an N+ area outside a well to a substrate tie
+       (LU.b, ``make rules``)
+     - 8.91 um, at most 20 um
+
+7. Crossings of the ranges
+==========================
+
+``make crossings`` runs the shortest bench of each block outside CI at
+corners where the ranges cross: the passives at wcs and bcs against tt, ss at
+1.08 V and 0 C with bcs passives, ff at 1.32 V and 70 C with wcs passives,
+and the corners of section 4 at the other end of the supply or temperature
+range. Its run of 2026-12-24 on the extraction met 39 of its 40 runs. The
+wake run at ff_hot and 1.08 V printed a settle error of 0.044 mV, which
+signoff did not judge, because a figure that small looked as if it lacked
+its unit's prefix. The wake benches now declare the figure as printed, and
+that point, rerun alone, met the row at 0.044 mV. The ac deck of that run
+ended its band just below the 10 MHz point (fixed since), which can read
+the deviation at the slow and fast corners up to 0.003 dB low. The worst
+values are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Figure
+     - Worst
+     - Where
+   * - phase margin, active
+     - 83.4 deg
+     - tt with bcs passives, ff_hot at 1.08 V
+   * - phase margin, reset closed
+     - 83.9 deg
+     - tt with bcs passives, ff_hot at 1.08 V
+   * - Req at 2 nA
+     - 281.1 to 350.6 MOhm
+     - ff_hot at 0 C, ss_hot at 1.32 V
+   * - sink headroom
+     - 146 mV
+     - ss, bcs passives, 1.08 V, 0 C
+   * - transimpedance deviation, 100 kHz to 10 MHz
+     - 0.92 dB
+     - tt with wcs passives
+   * - input noise at 1 MHz
+     - 89.2 fA/rtHz
+     - ff_hot at 1.08 V
+   * - wake error 20 us after sleep falls
+     - 1.39 mV
+     - ss_hot at 1.32 V
+   * - wake error, the run that was not judged
+     - 0.044 mV
+     - ff_hot at 1.08 V
+
+8. Limits of the data
+=====================
+
+Every figure in this datasheet comes from simulation. None is measured on
+silicon. The simulations leave out the following.
+
+- The extraction of the drawn channel is Magic's, with capacitance only.
+  Wire resistance is not extracted, and Magic's SG13G2 extraction leaves out
+  the well capacitance, so the junctions of the wells on in and vp are not in
+  the netlist that the benches simulate.
+- The stability deck opens the loop in a probed copy of the top level. Its
+  leaves are extracted and its top-level wires are ideal. The boost_off
+  bench runs the extracted bias_mirror and boost_leg alone.
+- The corners are tt and three extremes of process, supply and temperature
+  (section 4), and ``make crossings`` adds the crossings of section 7. The
+  mismatch rows take 30 fixed-seed samples for Req and 10 for the wake-up at
+  ss_cold and ss_hot each. ``make mismatch`` took 300 samples of Req at each
+  of the two corners (least 226.2 MOhm, greatest 423.7 MOhm), outside CI.
+- The curves of section 5 other than the transimpedance are at tt only. Req
+  against I_B is measured about zero input current only.
+- The wake and function benches run the sequencer's RTL in ngspice's d_cosim,
+  which draws no supply current and has no gate delays. The supply bench runs
+  the gate-level netlist of the flow instead (section 4).
+- The sequencer's timing comes from the flow's own extraction of the routed
+  block, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty.
+- The THD with 2 nA of DC input (a stretch row) comes from the real-number
+  model, which agrees with the transistors within 0.0078 dB on the
+  transimpedance at 1 MHz. It misses -34 dB at ss_hot only (-31.8 dB with 2 nA
+  drawn out of in), because the mean output then sits at 0.76 V and the
+  0.4 Vpp swing peaks 0.125 V under the 1.08 V rail, where the output stage
+  has begun to bend.
+- The bias currents ib and ibias come from PMOS mirrors on a separate bench
+  supply, which stay in saturation while the channel disconnects them.

@@ -235,8 +235,10 @@ it as if it lacked its unit's prefix, so `make crossings` failed. The value
 is right (out_end 0.53609 V against out_dc 0.53604 V), and the wake and
 wake_rails benches now list settle_error_mv under as_printed. That point,
 rerun alone by `signoff sim benches/crossings.toml wake --corner ff_hot --at
-vdd=1.08`, met the row at 0.044 mV. The worst value of each figure is given
-in the following table.
+vdd=1.08`, met the row at 0.044 mV. The ac deck of that run ended its band
+just below the 10 MHz point (design note 18), which can read the deviation
+at the slow and fast corners up to 0.003 dB low. The worst value of each
+figure is given in the following table.
 
 | Figure | Worst | Where |
 |---|---|---|
