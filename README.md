@@ -78,21 +78,21 @@ counts (wake bench).
 
 ## 3. Results
 
-Every figure below was made by `signoff run signoff/channel.toml` on the
-extraction of the whole drawn channel (Magic, capacitance only, flat with
-every wire between the leaves). The
-standard cells are simulated from the kit's SPICE netlists. The stability
-deck opens the loop in a probed copy of the top level, so its leaves are
-extracted while its top-level wires are ideal, and signoff marks those two
-rows as met on the schematic. The worst value over the corners tt, ss_cold,
-ss_hot and ff_hot (and over 30 and 10 fixed-seed mismatch samples at ss_cold
-and ss_hot) is given. The rows of the model and of the sequencer bench were
-run by `signoff sim signoff/channel.toml BENCH --corner CORNER` for the
-benches model, model_leak and sequencer, one corner at a time, and are made
-by the real-number model with parameters from block simulations of the
-extraction at that corner (section 3.1). The three flow rows were run by
-`signoff sim signoff/channel.toml sequencer_flow --corner tt --samples 0` on
-the routed sequencer (section 6.1).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with
+its least, typical and greatest value over the corners, the main curves, the
+layout and the limits of the data. The worst values are given in the
+following table. Every figure in it was made by one `signoff run
+signoff/channel.toml` on 2026-12-24 (commit 38b80da), on the extraction of
+the whole drawn channel (Magic, capacitance only, flat with every wire
+between the leaves), except where the table names another run. The standard
+cells are simulated from the kit's SPICE netlists. The stability deck opens
+the loop in a probed copy of the top level, so its leaves are extracted while
+its top-level wires are ideal, and signoff marks those two rows as met on the
+schematic. The worst value over the corners tt, ss_cold, ss_hot and ff_hot
+(and over 30 and 10 fixed-seed mismatch samples at ss_cold and ss_hot) is
+given. The rows of the model are made by the real-number model with
+parameters from block simulations of the extraction at each corner (section
+3.1), and the three flow rows by the routed sequencer (section 6.1).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
