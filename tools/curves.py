@@ -184,6 +184,15 @@ def save(figure, path, sources):
     print(f"wrote {path}")
 
 
+def finish(axes, xlabel, ylabel, band=False, minor=True):
+    if band:
+        axes.axvspan(*BAND, color="0.93", zorder=0, label="100 kHz to 10 MHz")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, which="both" if minor else "major", linewidth=0.3)
+    axes.legend(fontsize=8)
+
+
 def plot_transimpedance(records):
     figure, axes = new_figure()
     for style, (corner, record) in zip(STYLES * 4, records.items()):
@@ -191,11 +200,7 @@ def plot_transimpedance(records):
     first = next(iter(records.values()))
     axes.loglog(first["frequency"], 10 ** (first["ideal_dbohm"] / 20) / 1e3, "k", linewidth=0.8,
                 label="1/(2 pi f 500 fF)")
-    axes.axvspan(*BAND, color="0.93", zorder=0, label="100 kHz to 10 MHz")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|Zt| (kOhm)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    finish(axes, "frequency (Hz)", "|Zt| (kOhm)", band=True)
     return figure
 
 
@@ -204,12 +209,8 @@ def plot_deviation(records):
     for style, (corner, record) in zip(STYLES * 4, records.items()):
         axes.semilogx(record["frequency"], deviation_db(record), style,
                       label=f"{corner}, at most {largest_deviation_db(record):.2f} dB in band")
-    axes.axvspan(*BAND, color="0.93", zorder=0, label="100 kHz to 10 MHz")
     axes.axhline(0, color="k", linewidth=0.5)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|Zt| less 1/(2 pi f 500 fF) (dB)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    finish(axes, "frequency (Hz)", "|Zt| less 1/(2 pi f 500 fF) (dB)", band=True)
     return figure
 
 
@@ -219,11 +220,7 @@ def plot_noise(records):
         frequency, noise = record["frequency"], record["in_noise_fa_rthz"]
         at_1mhz = float(np.interp(math.log10(1e6), np.log10(frequency), noise))
         axes.loglog(frequency, noise, label=f"{corner}, {at_1mhz:.1f} fA/rtHz at 1 MHz")
-    axes.axvspan(*BAND, color="0.93", zorder=0, label="100 kHz to 10 MHz")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input current noise (fA/rtHz)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    finish(axes, "frequency (Hz)", "input current noise (fA/rtHz)", band=True)
     return figure
 
 
@@ -238,10 +235,7 @@ def plot_transfer(records):
         tangent = np.array([-0.8, 0.8])
         axes.plot(tangent, zero - req / 1000 * tangent, ":", color="0.3", linewidth=1,
                   label=f"{corner}, slope at zero, {req:.0f} MOhm")
-    axes.set_xlabel("input current into in (nA)")
-    axes.set_ylabel("out (V)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
+    finish(axes, "input current into in (nA)", "out (V)", minor=False)
     return figure
 
 
@@ -251,10 +245,7 @@ def plot_req_tune(records):
         ib, req = record["ib_na"], record["req_mohm"]
         axes.loglog(ib, req, "o-", markersize=4, label=corner)
         axes.loglog(ib, inverse_line(ib, req, 2.0), "k--", linewidth=1, label=f"{corner}, 1/I_B through 2 nA")
-    axes.set_xlabel("I_B (nA)")
-    axes.set_ylabel("Req (MOhm)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    finish(axes, "I_B (nA)", "Req (MOhm)")
     return figure
 
 
