@@ -14,6 +14,9 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 COSIM      := build/rtl/wake_sequencer_cosim.vvp
 LAYOUTS    := $(CELLS:%=build/layout/%.gds) build/layout/channel.gds
 
+FLOW_NETLIST := build/flow/results/ihp-sg13g2/wake_sequencer/base/6_final.v
+SEQUENCER_GL := build/flow/wake_sequencer_gl.spice
+
 .PHONY: all schematics netlist rtl layout flow rules coupling function test pytest signoff crossings mismatch curves clean
 .SECONDARY: $(SCHEMATICS) $(CELLS:%=cells/%.sym)
 
@@ -68,6 +71,12 @@ $(COSIM): rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv
 flow:
 	$(PYTHON) tools/sequencer_flow.py
 
+# gate-level sequencer of the flow for the supply bench
+$(FLOW_NETLIST): flow
+
+$(SEQUENCER_GL): $(FLOW_NETLIST) tools/gate_spice.py
+	$(PYTHON) tools/gate_spice.py $< -o $@
+
 # whole channel at typical, transimpedance at 1 MHz
 function: netlist rtl layout
 	$(SIGNOFF) sim signoff/channel.toml function --corner tt --samples 0
@@ -78,7 +87,7 @@ test: pytest rules coupling signoff
 pytest: netlist rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl layout flow
+signoff: netlist rtl layout flow $(SEQUENCER_GL)
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config; \

@@ -252,3 +252,22 @@ the largest deviation sits at the slow and fast corners (0.9374 against
 0.9403 dB at ss_hot). The band now ends at 10.05 MHz, between the 10 MHz
 point and the next one at 10.47 MHz. Each of these was found by reading the
 records written for the datasheet's curves.
+
+19. The gate-level sequencer in the supply bench
+================================================
+
+With the flow's routed netlist of the sequencer (107 kit cells from the
+kit's standard-cell SPICE) in place of d_cosim, the supply transient stopped
+at rising and falling clock edges with the timestep too small (6.25e-21 s),
+each time on another node: inside a nor4_2 stack, on clk_a, on the bench's
+pbias and on ibias. The stacked nodes inside the cells float while both of
+their transistors are off. Raising itl4 to 100, a looser reltol of 1e-3,
+gmin of 1e-12 and trapezoidal integration each still stopped between 1.2 and
+4.0 us. A shunt of 1 TOhm on every node (rshunt) ran through at 70 C but
+stopped at 4.01 us at 27 C, and it draws current of its own (247 nA in sleep
+at 27 C with 2 ns clock edges, against 210 nA without the shunt). A
+capacitance of 0.1 fF from every node to ground (cshunt = 1e-16) ran the
+whole deck at 27 C and draws no DC current, so the deck keeps it. These runs
+were ngspice runs of the supply deck as signoff writes it at tt. A 30 us
+transient took 28 minutes, so the deck now lets sleep rise at 12 us and
+averages the sleep current from 19 to 22 us.

@@ -49,9 +49,9 @@ The findings of the first review of the plan are listed in the following table.
        comes from a flop.
      - wake at tt (the channel wakes), the sequencer RTL testbench, and the
        sequencer bench around the model (sleep rising in BOOST and in SETTLE,
-       counts of 0 and 63, the clock gate closed in SLEEP and ACTIVE). The
-       sleep figure leaves the logic out until the gate-level sequencer runs
-       in the supply bench (listed in signoff/pending).
+       counts of 0 and 63, the clock gate closed in SLEEP and ACTIVE), and
+       supply with the routed sequencer from the kit's standard-cell SPICE
+       and clk running through the sleep (356 nA at 70 C and 1.32 V).
    * - 3
      - The wake figure has no DC point of its own
      - An operating point in sleep, or a reference from another sample,

@@ -102,8 +102,8 @@ parameters from block simulations of the extraction at each corner (section
 | noise, input current noise at 1 MHz | at most 300 fA/rtHz | 89 fA/rtHz | ss_hot | extracted |
 | wake, error 20 us after sleep falls | at most 5 mV | 1.33 mV | ff_hot | extracted |
 | wake_mismatch, 10 samples each | at most 5 mV | 1.06 mV | ss_hot | extracted |
-| supply_active | at most 1200 uA | 500 uA | tt | extracted |
-| supply_sleep, 70 C and 1.32 V | at most 1000 nA | 66 nA, logic left out | tt | extracted |
+| supply_active | at most 1200 uA | 500.4 uA | tt | extracted, with the routed sequencer |
+| supply_sleep, 70 C and 1.32 V | at most 1000 nA | 356 nA | tt | extracted, with the routed sequencer |
 | function_tt, transimpedance at 1 MHz after wake | at most 1.5 dB | 0.11 dB | tt | extracted |
 | function | at most 1.5 dB | 0.94 dB | ss_hot | extracted |
 | stability, phase margin | at least 45 deg | 82.8 deg | ff_hot | extracted leaves, ideal top wiring |
@@ -128,10 +128,16 @@ has already bent. A stretch row gates nothing, and signoff prints it as
 missed. The other three corners give -52.4 dB or better.
 
 The transimpedance deviation at the slow and fast corners is mostly the
-+-10 % of Cf at the wcs and bcs capacitor corners. The sleep figure runs the
-sequencer in d_cosim, which draws nothing from vdd, so it leaves the logic out
-and includes 60 nA that the boost leg steers into vdd. What is not met or not
-built is listed in `signoff/pending`. The wake error grew from 0.50 mV on the
++-10 % of Cf at the wcs and bcs capacitor corners. The supply bench runs the
+routed netlist of the sequencer from the flow (`tools/gate_spice.py` turns
+it into a subcircuit of the kit's standard cells) on the channel's own vdd,
+with clk running at 10 MHz through the whole sleep, so the sleep figure
+includes the clock gate and the leakage of the logic, and the 60 nA that the
+boost leg steers into vdd. The two supply rows come from `signoff sim
+signoff/channel.toml supply --corner tt` after the change (design note 19);
+the same deck gave 212 nA in sleep at 27 C and 1.2 V. With the
+sequencer in d_cosim, which draws nothing, the sleep figure was 66 nA. What
+is not met or not built is listed in `signoff/pending`. The wake error grew from 0.50 mV on the
 schematic to 1.33 mV on the extraction at ff_hot.
 
 The rows wake_from_rails and boost_off are the project's own. In the first
