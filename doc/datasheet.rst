@@ -229,6 +229,15 @@ passives (res, cap and hbt) at wcs and the fast corner at bcs.
      - 70 C
      - bcs
 
+The rows of the specification are given in the following table, with the
+least, typical (tt) and greatest value over the corners and the run that
+made each. The supply bench runs the routed netlist of the sequencer from the
+flow, built from the kit's standard-cell SPICE, on the channel's own vdd,
+with clk at 10 MHz through the whole sleep, so the power-down current
+includes the clock gate, the leakage of the logic and the 60 nA that the
+boost leg steers into vdd. It is 212 nA at 27 C and 1.2 V and 356 nA at 70 C
+and 1.32 V (run B).
+
 .. electrical-table-start
 
 ..  The table below is written by tools/datasheet_table.py; edit the runs, not the table.
@@ -307,17 +316,17 @@ passives (res, cap and hbt) at wcs and the fast corner at bcs.
      - 500
      - uA
      - at most 1200
-     - extraction
-     - A
+     - schematic
+     - B
    * - power-down supply current at 70 C, typical process
      - tt, temp 70, vdd 1.32
-     - 65.7
-     - 65.7
-     - 65.7
+     - 356
+     - 356
+     - 356
      - nA
      - at most 1000
-     - extraction
-     - A
+     - schematic
+     - B
    * - model against transistors on transimpedance at 1 MHz
      - every corner
      - 0.00710
@@ -426,7 +435,7 @@ passives (res, cap and hbt) at wcs and the fast corner at bcs.
      - at least 0.1
      - model
      - A
-   * - THD with 2 nA of DC input and 0.4 Vpp at 1 MHz, on the model (stretch)
+   * - THD with 2 nA of DC input and 0.4 Vpp at 1 MHz, on the model (stretch, missed)
      - every corner
      - -60.3
      - -56.2
@@ -463,7 +472,9 @@ The runs named in the last column are listed in the following table.
    * - Run
      - Command and netlist
    * - A
-     - signoff run signoff/channel.toml
+     - signoff run signoff/channel.toml, commit 38b80da, 2026-12-24: every bench on the extraction of channel (stability with extracted leaves), the model benches with parameters from the extraction, the sequencer flow
+   * - B
+     - signoff sim signoff/channel.toml supply --corner tt --samples 0, commit 4973d81, 2026-12-24: the extraction of channel with the routed sequencer from the kit's standard-cell SPICE
 .. electrical-table-end
 
 5. Main curves
