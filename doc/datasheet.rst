@@ -316,7 +316,7 @@ and 1.32 V (run B).
      - 500
      - uA
      - at most 1200
-     - schematic
+     - extraction, logic from the kit's SPICE
      - B
    * - power-down supply current at 70 C, typical process
      - tt, temp 70, vdd 1.32
@@ -325,7 +325,7 @@ and 1.32 V (run B).
      - 356
      - nA
      - at most 1000
-     - schematic
+     - extraction, logic from the kit's SPICE
      - B
    * - model against transistors on transimpedance at 1 MHz
      - every corner

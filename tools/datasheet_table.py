@@ -26,6 +26,8 @@ SOURCE = {
     "stability":       "extracted leaves, ideal top wiring",
     "stability_reset": "extracted leaves, ideal top wiring",
     "boost_off":       "extracted leaves",
+    "supply_active":   "extraction, logic from the kit's SPICE",
+    "supply_sleep":    "extraction, logic from the kit's SPICE",
     "model_agree":     "model against extraction",
     "leak_headroom":   "model",
     "leak_thd":        "model",
