@@ -135,10 +135,10 @@ with clk running at 10 MHz through the whole sleep, so the sleep figure
 includes the clock gate and the leakage of the logic, and the 60 nA that the
 boost leg steers into vdd. The two supply rows come from `signoff sim
 signoff/channel.toml supply --corner tt` after the change (design note 19);
-the same deck gave 212 nA in sleep at 27 C and 1.2 V. With the
-sequencer in d_cosim, which draws nothing, the sleep figure was 66 nA. What
-is not met or not built is listed in `signoff/pending`. The wake error grew from 0.50 mV on the
-schematic to 1.33 mV on the extraction at ff_hot.
+the same deck gave 212 nA in sleep at 27 C and 1.2 V. With the sequencer
+in d_cosim, which draws nothing, the sleep figure was 66 nA. What is not met
+or not built is listed in `signoff/pending`, which is empty. The wake error
+grew from 0.50 mV on the schematic to 1.33 mV on the extraction at ff_hot.
 
 The rows wake_from_rails and boost_off are the project's own. In the first
 (review finding 1) a bench switch holds the vcm filter at 0 V or at vdd
@@ -456,8 +456,7 @@ The flow runs on ngspice 45 with the OSDI models of the IHP SG13G2 PDK under
 $PDK_ROOT, xschem, Magic, Icarus Verilog 13 (with ngspice's ivlng
 co-simulation library), Yosys with read_slang, Verilator, OpenROAD with
 OpenROAD-flow-scripts under $FLOW_HOME, GNU make and patch, and Python 3 with
-numpy, pytest and the klayout module. `.ci/run` installs
-make, patch and Python's venv module from the distribution, and numpy, pytest
-and klayout into a virtual environment under `build/`, and checks that the
-rest is present, except for OpenROAD and $FLOW_HOME, whose absence stops
-`tools/sequencer_flow.py` with an error.
+numpy, pytest, matplotlib and the klayout module. `.ci/run` installs make,
+patch and Python's venv module from the distribution, and numpy, pytest,
+klayout and matplotlib into a virtual environment under `build/`, and checks
+that the rest is present, OpenROAD and $FLOW_HOME included.
