@@ -358,7 +358,7 @@ listed in the following table.
 
 | Configuration | Kind | Judges | Verdict now |
 |---|---|---|---|
-| signoff/channel.toml | models | every row of `signoff/channel.limits.toml` at every corner and mismatch sample, on the extraction of channel, with the model, model_leak, sequencer and sequencer_flow command benches; the replica-width, divider and early-reset faults | SIGNOFF OPEN |
+| signoff/channel.toml | models | every row of `signoff/channel.limits.toml` at every corner and mismatch sample, on the extraction of channel, with the model, model_leak, sequencer and sequencer_flow command benches; the replica-width, divider and early-reset faults | SIGNOFF PASS |
 | signoff/channel_layout.toml | analog | DRC, LVS, extraction and LEF of every drawn cell, tz_band on channel alone (`signoff/channel_layout.limits.toml`); the well-join fault | SIGNOFF PASS |
 
 The planted faults are patches in `tests/faults/`. The replica-width fault
