@@ -24,6 +24,13 @@ op
 let out_op = v(out)
 let in_op = v(in)
 print out_op in_op
+
+* bias pins at the current that their sources deliver
+let ib_pin_v = v(ib)
+let ibias_pin_v = v(ibias)
+let ib_na = i(vib_m) * 1e9
+let ibias_ua = i(vibias_m) * 1e6
+print ib_pin_v ibias_pin_v ib_na ibias_ua
 ac dec 50 10k 100meg
 let zt = v(out)/i(vmeas)
 let ideal = 1/(2*pi*frequency*500f)

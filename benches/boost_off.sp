@@ -5,12 +5,11 @@
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
-vbench vbench 0 1.5
 
-* ib, 2 nA from a bench PMOS mirror into the ib diode
+* ib, 2 nA from a PMOS mirror on vdd into the ib diode
 iref_ib pib 0 2n
-xib_ref pib pib vbench vbench sg13_hv_pmos w=2u l=4u ng=1
-xib_out ib pib vbench vbench sg13_hv_pmos w=2u l=4u ng=1
+xib_ref pib pib vdd vdd sg13_lv_pmos w=2u l=4u ng=1
+xib_out ib pib vdd vdd sg13_lv_pmos w=2u l=4u ng=1
 
 * The ib diode sits in bias_mirror, whose own sinks draw from a separate
 * node, so the current in vgen1 and vgen2 is the boost leg's alone.
