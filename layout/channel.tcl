@@ -80,8 +80,10 @@ proc vwire {layer x y1 y2 w} {
 # ---------------------------------------------------------------
 # supplies and substrate ring
 # ---------------------------------------------------------------
-pin vss metal3 2.0 2.0 [expr {$width - 2.0}] 8.0
-pin vdd metal3 2.0 [expr {$height - 8.0}] [expr {$width - 2.0}] [expr {$height - 2.0}]
+# The straps run to the macro's edges, so channels abut in a column (every
+# second one mirrored) and join their straps along the row.
+pin vss metal3 0.0 0.0 $width 8.0 bidirectional ground
+pin vdd metal3 0.0 [expr {$height - 8.0}] $width $height bidirectional power
 
 # The ring ties the substrate around the whole macro on metal1 and meets the
 # vss strap through via stacks along the south side.
@@ -139,13 +141,13 @@ rect metal3 24.0 200.0 90.0 [expr {$height - 5.0}]
 # ---------------------------------------------------------------
 # in joins the OTA's inn and the feedback cell's in in 6 um
 rect metal3 12.0 50.0 12.8 56.4
-pin in metal3 0.0 52.6 12.8 53.4
+pin in metal3 0.0 52.6 12.8 53.4 bidirectional analog
 
 # out: OTA out up to the feedback cell's out, pin on Metal4 across in
 rect metal3 14.0 49.0 14.8 55.2
 rect metal3 14.0 54.4 19.0 55.2
 rect metal3 17.0 54.4 19.0 56.4
-pin out metal4 0.0 51.0 14.8 51.8
+pin out metal4 0.0 51.0 14.8 51.8 output analog
 via_pad via3 14.4 51.4
 
 # vcm straight down from common_mode to the OTA's inp over the feedback cell
@@ -182,7 +184,7 @@ rect metal3 91.95 61.2 95.2 61.7
 
 # ib: west pin along the south, up to bias_mirror, and through the gen
 # channel to boost_leg's ibgate
-pin ib metal2 0.0 9.5 120.1 10.0
+pin ib metal2 0.0 9.5 120.1 10.0 input analog
 via_pad via2 119.8 9.75
 via_pad via3 119.8 9.75
 rect metal4 119.5 9.6 120.1 58.0
@@ -195,7 +197,7 @@ via_pad via3 94.2 69.8
 hwire metal3 94.0 95.2 69.83 0.6
 
 # ibias along the south and up to bias_mirror
-pin ibias metal2 0.0 11.0 146.2 11.5
+pin ibias metal2 0.0 11.0 146.2 11.5 input analog
 via_pad via2 145.9 11.25
 via_pad via3 145.9 11.25
 rect metal4 145.6 11.0 146.2 58.0
@@ -254,7 +256,7 @@ foreach {name buffer y} {pd xbpd 88.0 reset xbrs 89.0 boost xbbs 90.0} {
     set x [expr {$origin($buffer) + 0.48}]
     cell_via $x [expr {$row_y + 2.095}] 3
     vwire metal3 $x $y [expr {$row_y + 2.25}] 0.3
-    pin $name metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+    pin $name metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] $width [expr {$y + 0.15}] input signal
 }
 
 # taps: a horizontal on Metal3 from the spine to each leaf pin. Where

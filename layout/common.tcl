@@ -55,12 +55,15 @@ proc centred {name type cx cy args} {
     select clear
 }
 
-# port label on a drawn rectangle of the top cell
-proc pin {name layer x1 y1 x2 y2} {
+# port label on a drawn rectangle of the top cell; direction and use go
+# to the LEF (input, output, bidirectional; signal, analog, power, ground)
+proc pin {name layer x1 y1 x2 y2 {direction ""} {use ""}} {
     rect $layer $x1 $y1 $x2 $y2
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name FreeSans 0.2 0 0 0 c $layer
     port make
+    if {$direction ne ""} { port class $direction }
+    if {$use ne ""} { port use $use }
 }
 
 # port order of the schematic
