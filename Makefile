@@ -9,6 +9,16 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# Python for the measurement code: the machine's own python3 where it has
+# every module, else a virtual environment in build/venv, first on PATH so
+# that the benches' scripts find it too
+PY_MODULES := numpy pytest klayout matplotlib
+PY_READY   := $(shell python3 -c 'import numpy, pytest, klayout, matplotlib' > /dev/null 2>&1 && echo yes)
+ifneq ($(PY_READY),yes)
+PYENV := build/venv/ready
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+endif
+
 SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 COSIM      := build/rtl/wake_sequencer_cosim.vvp
@@ -22,16 +32,22 @@ SEQUENCER_GL := build/flow/wake_sequencer_gl.spice
 
 all: function
 
+# virtual environment, only where the machine's python3 lacks a module
+build/venv/ready:
+	python3 -m venv build/venv
+	build/venv/bin/python -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PY_MODULES)
+	touch $@
+
 # leaf schematics from their hand-written sources
 schematics: $(SCHEMATICS)
 
-cells/%.sch cells/%.sym: cells/%.net tools/leaf_schematic.py
+cells/%.sch cells/%.sym: cells/%.net tools/leaf_schematic.py | $(PYENV)
 	$(PYTHON) tools/leaf_schematic.py $<
 
 # xschem netlists
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: cells/%.sch cells/%.sym
+build/netlist/%.spice: cells/%.sch cells/%.sym | $(PYENV)
 	@mkdir -p $(@D)
 	$(PYTHON) tools/leaf_schematic.py --netlist $< -o $(@D)
 
@@ -39,7 +55,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 # because Magic leaves EXTBlock off the rppd devices
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/common.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl | $(PYENV)
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
@@ -49,11 +65,11 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 build/layout/channel.gds: $(CELLS:%=build/layout/%.gds)
 
 # the two rules that the project measures itself on the drawn channel
-rules: build/layout/channel.gds
+rules: build/layout/channel.gds | $(PYENV)
 	$(PYTHON) tools/rule_check.py $< --cell channel
 
 # drawn coupling from the control lines to in, vp, gen1 and gen2
-coupling: netlist build/layout/channel.gds
+coupling: netlist build/layout/channel.gds | $(PYENV)
 	$(SIGNOFF) extract signoff/channel_layout.toml channel
 	$(PYTHON) tools/coupling.py build/extracted/channel.spice
 
@@ -68,26 +84,26 @@ $(COSIM): rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv
 
 # sequencer through the stock OpenROAD flow and its routed figures,
 # final netlist in build/flow/results
-flow:
+flow: | $(PYENV)
 	$(PYTHON) tools/sequencer_flow.py
 
 # gate-level sequencer of the flow for the supply bench
 $(FLOW_NETLIST): flow
 
-$(SEQUENCER_GL): $(FLOW_NETLIST) tools/gate_spice.py
+$(SEQUENCER_GL): $(FLOW_NETLIST) tools/gate_spice.py | $(PYENV)
 	$(PYTHON) tools/gate_spice.py $< -o $@
 
 # whole channel at typical, transimpedance at 1 MHz
-function: netlist rtl layout
+function: netlist rtl layout | $(PYENV)
 	$(SIGNOFF) sim signoff/channel.toml function --corner tt --samples 0
 
 # project tests, then sign-off of every configuration
 test: pytest rules coupling signoff
 
-pytest: netlist rtl
+pytest: netlist rtl | $(PYENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl layout flow $(SEQUENCER_GL)
+signoff: netlist rtl layout flow $(SEQUENCER_GL) | $(PYENV)
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config; \
@@ -99,7 +115,7 @@ CROSSING_BENCHES := stability req ac noise wake
 CROSSING_POINTS  := tt_passives_wcs tt_passives_bcs ss_passives_bcs ff_passives_wcs \
                     ff_hot:vdd=1.08 ff_hot:temp=0 ss_cold:vdd=1.32 ss_hot:vdd=1.32
 
-crossings: netlist rtl layout
+crossings: netlist rtl layout | $(PYENV)
 	@mkdir -p build/crossings
 	@rm -f build/crossings/summary.txt
 	@failed=0; for bench in $(CROSSING_BENCHES); do \
@@ -113,7 +129,7 @@ crossings: netlist rtl layout
 # Req of the extracted channel over 300 fixed-seed mismatch samples, outside CI
 MISMATCH_CORNERS := ss_cold ss_hot
 
-mismatch: netlist rtl layout
+mismatch: netlist rtl layout | $(PYENV)
 	@mkdir -p build/mismatch
 	@failed=0; for corner in $(MISMATCH_CORNERS); do \
 	  $(SIGNOFF) sim signoff/channel.toml req --corner $$corner --samples 300 \
@@ -133,7 +149,7 @@ CURVE_RUNS := signoff/channel.toml:ac:tt:ac_tz.txt \
               benches/curves.toml:req_tune:tt:req_tune.txt \
               signoff/channel.toml:wake:tt:wake.txt
 
-curves: netlist rtl layout
+curves: netlist rtl layout | $(PYENV)
 	@rm -rf build/curves
 	@mkdir -p build/curves
 	@set -e; for run in $(CURVE_RUNS); do \
