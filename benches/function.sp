@@ -29,7 +29,7 @@ x1 vdd vss in out ib ibias pd reset boost channel
 .control
 set num_threads=1
 save out vmeas#branch ready_a
-tran 1n 20u 0 2n
+tran 1n 20u 0 5n
 meas tran ready_at find v(ready_a) at=11u
 meas tran out_pp pp v(out) from=16u to=20u
 meas tran in_pp pp i(vmeas) from=16u to=20u

@@ -8,7 +8,7 @@
 .control
 set num_threads=1
 save out x1.vcm reset half pd boost ready_a
-tran 1n 40u 0 5n
+tran 1n 40u 0 20n
 meas tran out_dc find v(out) at=2n
 meas tran vcm_dc find v(x1.vcm) at=2n
 meas tran out_asleep find v(out) at=19.9u

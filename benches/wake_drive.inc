@@ -8,7 +8,10 @@
 vsrc src_m 0 {vdd/2}
 
 * clock, reset and sleep through 50 Ohm; sleep falls at 20 us
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
+* The clock starts 1 us before sleep falls. The channel has no clock pin and
+* the sequencer holds SLEEP from reset, so the first 19 us lose nothing, and
+* without 190 clock periods of edges the run takes half the time.
+vclk clk_s 0 pulse(0 {vdd} 19.01u 1n 1n 49n 100n)
 vrst rst_n_s 0 pulse(0 {vdd} 100n 1n 1n 1 2)
 vslp sleep_s 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
 rclk clk_s clk_a 50
