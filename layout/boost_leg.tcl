@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------
-# boost_leg.tcl  15 x I_B mirrors and their steering switches
+# boost_leg.tcl  15 x I_B mirrors, cascodes and steering switches
 # ---------------------------------------------------------------
 
 source ../../layout/common.tcl
@@ -17,12 +17,17 @@ set cy  4.5
 set cx1 18.0
 set cx2 [expr {$cx1 + 27.3}]
 
-# switch row
+# cascode row over XMN1, each cascode above one of its gate fingers
+set cyc 9.9
+set xc1 [expr {$cx1 + 2.19}]
+set xc2 [expr {$cx1 + 6.57}]
+
+# switch row, each vdd switch straight above its cascode's drain
 set cys 12.2
 set xg2 5.0
 set xg1 8.0
-set xv1 22.0
-set xv2 49.0
+set xv1 [expr {$xc1 + 1.8}]
+set xv2 [expr {$xc2 + 1.8}]
 
 # tracks between the rows, and above the switches
 set x1track   8.3
@@ -30,6 +35,8 @@ set x2track   8.9
 set gen1track 9.5
 set shield    10.1
 set gen2track 10.7
+set y2track   10.8
+set y1track   11.35
 set gatetrack 13.2
 set vddstrip  14.0
 
@@ -91,6 +98,44 @@ foreach cx [list $cx1 $cx2] {
 pin vss metal3 $left 0 $right [expr {$cy - 3.3}]
 
 # ---------------------------------------------------------------
+# Cascodes
+# ---------------------------------------------------------------
+# XC1 and XC2 take their gates from the top gate contact row of XMN1 on
+# short Metal2 risers, so ibgate stays below the cascode row, while the
+# switched drains y1 and y2 leave upwards.
+
+foreach offset {2.19 6.57} {
+    set x [expr {$cx1 + $offset}]
+    rect metal1 [expr {$x - 0.5}] [expr {$cy + 2.55}] [expr {$x + 0.5}] [expr {$cy + 2.8}]
+    rect via1 [expr {$x - 0.45}] [expr {$cy + 2.55}] [expr {$x + 0.45}] [expr {$cy + 2.8}]
+    rect metal2 [expr {$x - 0.45}] [expr {$cy + 2.55}] [expr {$x + 0.45}] [expr {$cy + 2.8}]
+    rect metal2 [expr {$x - 0.15}] [expr {$cy + 2.55}] [expr {$x + 0.15}] [expr {$cyc - 0.2}]
+}
+
+set cascode {w 0.3 l 1 nf 1 guard 0 viagate 0 viasrc 0 viadrn 0 topc 0}
+foreach name {xc1 xc2} x [list $xc1 $xc2] xtrack [list $x1track $x2track] ytrack [list $y1track $y2track] {
+    centred $name sg13_lv_nmos $x $cyc {*}$cascode
+
+    # gate pad on the bottom contact
+    rect metal1 [expr {$x - 0.23}] [expr {$cyc - 0.42}] [expr {$x + 0.23}] [expr {$cyc - 0.195}]
+    rect via1 [expr {$x - 0.15}] [expr {$cyc - 0.42}] [expr {$x + 0.15}] [expr {$cyc - 0.2}]
+
+    # contact pads
+    rect metal1 [expr {$x - 1.2}] [expr {$cyc - 0.01}] [expr {$x - 0.56}] [expr {$cyc + 0.2}]
+    rect metal1 [expr {$x + 0.56}] [expr {$cyc - 0.01}] [expr {$x + 1.2}] [expr {$cyc + 0.2}]
+    rect via1 [expr {$x - 1.2}] [expr {$cyc - 0.01}] [expr {$x - 0.9}] [expr {$cyc + 0.2}]
+    rect via1 [expr {$x + 0.9}] [expr {$cyc - 0.01}] [expr {$x + 1.2}] [expr {$cyc + 0.2}]
+
+    # source down to its mirror track
+    rect metal2 [expr {$x - 1.2}] $xtrack [expr {$x - 0.9}] [expr {$cyc + 0.2}]
+    rect via2 [expr {$x - 1.2}] $xtrack [expr {$x - 0.9}] [expr {$xtrack + 0.3}]
+
+    # drain up to the vdd switch, tapped by its track on the way
+    rect metal2 [expr {$x + 0.9}] [expr {$cyc - 0.01}] [expr {$x + 1.2}] [expr {$cys + 0.105}]
+    rect via2 [expr {$x + 0.9}] $ytrack [expr {$x + 1.2}] [expr {$ytrack + 0.3}]
+}
+
+# ---------------------------------------------------------------
 # Switches
 # ---------------------------------------------------------------
 # No guard rings here: inside a ring these 0.3 um devices leave no room
@@ -122,13 +167,15 @@ proc column {x track} {
     rect via2 [expr {$x - 0.15}] $track [expr {$x + 0.15}] [expr {$track + 0.3}]
 }
 
-# x1 and x2
-column [expr {$xg1 + 0.75}] $x1track
-column [expr {$xv1 - 0.75}] $x1track
-column [expr {$xg2 + 0.75}] $x2track
-column [expr {$xv2 - 0.75}] $x2track
+# mirror drains x1 and x2
 rect metal3 [expr {$cx1 - 13.24}] $x1track [expr {$cx1 + 13.24}] [expr {$x1track + 0.3}]
-rect metal3 [expr {$xg2 + 0.6}] $x2track [expr {$cx2 + 13.24}] [expr {$x2track + 0.3}]
+rect metal3 [expr {$xc2 - 1.2}] $x2track [expr {$cx2 + 13.24}] [expr {$x2track + 0.3}]
+
+# switched nodes y1 and y2, short and above the cascodes
+column [expr {$xg1 + 0.75}] $y1track
+column [expr {$xg2 + 0.75}] $y2track
+rect metal3 [expr {$xg1 + 0.6}] $y1track [expr {$xc1 + 1.2}] [expr {$y1track + 0.3}]
+rect metal3 [expr {$xg2 + 0.6}] $y2track [expr {$xc2 + 1.2}] [expr {$y2track + 0.3}]
 
 # vdd
 foreach x [list $xv1 $xv2] {

@@ -203,6 +203,13 @@ via_pad via3 145.9 11.25
 rect metal4 145.6 11.0 146.2 58.0
 via_pad via3 145.9 57.6
 
+# vss shield between ib and ibias, tied up to the OTA's vss above. ibias
+# rises to vdd in sleep, 0.77 V above its active level at tt, and without
+# the shield the pair coupled 5.1 fF, which moved ib by about 8 mV at
+# wake-up (wake bench on the extraction, tt).
+rect metal2 0.5 10.3 120.1 10.7
+foreach x {20.0 40.0 60.0 80.0 100.0} { via_pad via2 $x 10.5 }
+
 # nbias from the OTA's east edge to bias_mirror
 hwire metal3 113.4 153.8 40.48 0.55
 via_pad via3 153.46 40.48
