@@ -98,8 +98,8 @@ pin vss metal3 [expr {$x - 4.0}] 0 [expr {$x + 4.0}] [expr {$cy - 2.9}]
 # taken up here instead, drains and sources south and gates north.
 
 set thin {guard 1 viagate 0 viasrc 0 viadrn 0}
-centred xsi sg13_lv_nmos $xsi $cy w 2 l 0.13 nf 1 {*}$thin
-centred xmb sg13_lv_nmos $xmb $cy w 2 l 1 nf 1 {*}$thin
+centred xsi sg13_lv_nmos $xsi $cy w 4 l 0.13 nf 1 {*}$thin
+centred xmb sg13_lv_nmos $xmb $cy w 4 l 0.5 nf 1 {*}$thin
 centred xsb sg13_lv_nmos $xsb $cy w 0.5 l 0.13 nf 1 {*}$thin
 centred xpk sg13_lv_nmos $xpk $cy w 0.5 l 0.13 nf 1 {*}$thin
 
@@ -124,33 +124,33 @@ proc gate {x y} {
 }
 
 # lower gate contacts, widened to the Metal1 area rule
-foreach {x y} [list $xsi 1.22 $xsb 0.47 $xpk 0.47] {
+foreach {x y} [list $xsi 2.22 $xmb 2.22 $xsb 0.47 $xpk 0.47] {
     rect metal1 [expr {$x - 0.215}] [expr {$cy - $y - 0.105}] [expr {$x + 0.215}] [expr {$cy - $y + 0.105}]
 }
 
 # rings joined to the row
 rect metal1 [expr {$cx(4) + 4.62}] [expr {$cy - 0.2}] [expr {$xsi - 0.685}] [expr {$cy + 0.2}]
-rect metal1 [expr {$xsi + 0.685}] [expr {$cy - 0.2}] [expr {$xmb - 1.12}] [expr {$cy + 0.2}]
-rect metal1 [expr {$xmb + 1.12}] [expr {$cy - 0.2}] [expr {$xsb - 0.685}] [expr {$cy + 0.2}]
+rect metal1 [expr {$xsi + 0.685}] [expr {$cy - 0.2}] [expr {$xmb - 0.87}] [expr {$cy + 0.2}]
+rect metal1 [expr {$xmb + 0.87}] [expr {$cy - 0.2}] [expr {$xsb - 0.685}] [expr {$cy + 0.2}]
 rect metal1 [expr {$xsb + 0.685}] [expr {$cy - 0.2}] [expr {$xpk - 0.685}] [expr {$cy + 0.2}]
 
 # sources to the ring
-rect metal1 [expr {$xmb + 0.56}] [expr {$cy - 0.93}] [expr {$xmb + 1.28}] [expr {$cy + 0.93}]
+rect metal1 [expr {$xmb + 0.31}] [expr {$cy - 1.93}] [expr {$xmb + 1.03}] [expr {$cy + 1.93}]
 rect metal1 [expr {$xpk + 0.125}] [expr {$cy - 0.18}] [expr {$xpk + 0.845}] [expr {$cy + 0.18}]
 
 # ibin
-column [expr {$xsi + 0.255}] 0.8
-column [expr {$xmb - 0.69}] 0.8
+column [expr {$xsi + 0.255}] 1.6
+column [expr {$xmb - 0.44}] 1.6
 column [expr {$xsb - 0.255}] 0.15
-rect metal1 [expr {$xmb - 0.45}] [expr {$cy + 1.115}] [expr {$xmb + 0.45}] [expr {$cy + 1.325}]
-rect via1 [expr {$xmb - 0.45}] [expr {$cy + 1.115}] [expr {$xmb - 0.15}] [expr {$cy + 1.325}]
-rect metal2 [expr {$xmb - 0.82}] [expr {$cy + 0.8}] [expr {$xmb - 0.56}] [expr {$cy + 1.325}]
-rect metal2 [expr {$xmb - 0.82}] [expr {$cy + 1.115}] [expr {$xmb - 0.15}] [expr {$cy + 1.325}]
+rect metal1 [expr {$xmb - 0.45}] [expr {$cy + 2.115}] [expr {$xmb + 0.23}] [expr {$cy + 2.325}]
+rect via1 [expr {$xmb - 0.45}] [expr {$cy + 2.115}] [expr {$xmb - 0.15}] [expr {$cy + 2.325}]
+rect metal2 [expr {$xmb - 0.57}] [expr {$cy + 1.6}] [expr {$xmb - 0.31}] [expr {$cy + 2.325}]
+rect metal2 [expr {$xmb - 0.57}] [expr {$cy + 2.115}] [expr {$xmb - 0.15}] [expr {$cy + 2.325}]
 rect metal3 [expr {$xsi + 0.125}] $low [expr {$xsb - 0.125}] [expr {$low + 0.3}]
 
 # ibias
 set x [expr {$xsi - 0.255}]
-column $x 0.8
+column $x 1.6
 pin ibias metal3 [expr {$x - 0.4}] 0 [expr {$x + 0.13}] [expr {$low + 0.3}]
 
 # nbias
@@ -161,7 +161,8 @@ set x [expr {($xsb + $xpk) / 2.0}]
 pin nbias metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$low + 0.3}]
 
 # pd_b
-gate $xsi [expr {$cy + 1.22}]
+gate $xsi [expr {$cy + 2.22}]
+rect metal2 [expr {$xsi - 0.45}] [expr {$cy + 2.115}] [expr {$xsi + 0.15}] [expr {$high + 0.3}]
 gate $xsb [expr {$cy + 0.47}]
 rect metal3 [expr {$xsi - 0.15}] $high [expr {$xsb + 0.15}] [expr {$high + 0.3}]
 pin pd_b metal3 [expr {$xsi - 0.3}] $high [expr {$xsi + 0.3}] $height

@@ -9,11 +9,14 @@ start_cell ota
 # ---------------------------------------------------------------
 # Three bands: the input pair and the PMOS load row on top, the
 # NMOS bias row (XM7, XM5, XMS2) in the middle, the four Cc units
-# along the bottom. Rows are set by the bottom of their diffusion.
+# along the bottom. Rows are set by the bottom of their diffusion: the
+# 4 um unit fingers of XM7 and XM5 start at y_unit, XMS2 at y_bias, so
+# all three end at the same height.
 set width   102.0
 set height   36.0
 set y_pair   28.0
 set y_bias   23.0
+set y_unit   21.0
 set y_cap     3.0
 
 # device placed by the lower left corner of its diffusion
@@ -47,11 +50,11 @@ proc ntap {x1 y1 x2 y2} {
 # ---------------------------------------------------------------
 # input pair
 # ---------------------------------------------------------------
-# ABBA of four 16-finger blocks, XM1 on the outside. Each block has its
+# ABBA of four 12-finger blocks, XM1 on the outside. Each block has its
 # gate strip on one side only (XM1 on top for inn, XM2 below for inp),
 # so both gate lines and the three tracks n1, tail and n2 run the full
 # row and stay equal in length.
-set pair_pitch 0.53
+set pair_pitch 0.73
 set pair_x {6.03 15.41 24.79 34.17}
 set pair_dev {1 2 2 1}
 set pair_name {xm1a xm2a xm2b xm1b}
@@ -65,11 +68,11 @@ set n1_hi   [expr {$y_pair + 4.6}]
 
 foreach ax $pair_x dev $pair_dev name $pair_name {
     if {$dev == 1} {
-        place $name sg13_lv_nmos $ax $y_pair 0 0.18 w 5 l 0.15 nf 16 guard 0 conn_gates 1 topc 1 botc 0
+        place $name sg13_lv_nmos $ax $y_pair 0 0.18 w 5 l 0.35 nf 12 guard 0 conn_gates 1 topc 1 botc 0
     } else {
-        place $name sg13_lv_nmos $ax $y_pair 0 0.37 w 5 l 0.15 nf 16 guard 0 conn_gates 1 topc 0 botc 1
+        place $name sg13_lv_nmos $ax $y_pair 0 0.37 w 5 l 0.35 nf 12 guard 0 conn_gates 1 topc 0 botc 1
     }
-    for {set k 0} {$k <= 16} {incr k} {
+    for {set k 0} {$k <= 12} {incr k} {
         set x [column $ax $pair_pitch $k]
         if {$k % 2 == 0} {
             tap_column $x [expr {$tail_lo + 0.1}] [expr {$tail_hi - 0.1}]
@@ -88,20 +91,20 @@ rect metal3 6.0 $n1_lo 65.9 $n1_hi
 
 # gate lines, both across the whole row
 set gate_x1 [column 6.03 $pair_pitch 0]
-set gate_x2 [column 34.17 $pair_pitch 16]
+set gate_x2 [column 34.17 $pair_pitch 12]
 rect metal2 $gate_x1 [expr {$y_pair + 5.075}] $gate_x2 [expr {$y_pair + 5.365}]
 rect metal2 $gate_x1 [expr {$y_pair - 0.365}] $gate_x2 [expr {$y_pair - 0.075}]
 
 # dummies, every terminal on vss
 foreach {name ax} {xdpl 4.6 xdpr 43.55} {
-    place $name sg13_lv_nmos $ax $y_pair 0 0.18 w 5 l 0.15 nf 1 guard 0 topc 1 botc 0 viagate 0
-    rect metal1 $ax [expr {$y_pair + 4.93}] [expr {$ax + 0.83}] [expr {$y_pair + 5.7}]
+    place $name sg13_lv_nmos $ax $y_pair 0 0.18 w 5 l 0.35 nf 1 guard 0 topc 1 botc 0 viagate 0
+    rect metal1 $ax [expr {$y_pair + 4.93}] [expr {$ax + 1.03}] [expr {$y_pair + 5.7}]
 }
 
 # substrate ring
 ptap 3.4 [expr {$y_pair - 1.2}] 45.58 [expr {$y_pair - 0.6}]
 ptap 3.4 [expr {$y_pair + 5.6}] 45.58 [expr {$y_pair + 6.2}]
-ptap 3.4 [expr {$y_bias - 1.4}] 4.0 [expr {$y_pair + 6.2}]
+ptap 3.4 [expr {$y_unit - 1.4}] 4.0 [expr {$y_pair + 6.2}]
 ptap 44.98 [expr {$y_pair - 1.2}] 45.58 [expr {$y_pair + 6.2}]
 
 # ---------------------------------------------------------------
@@ -223,41 +226,41 @@ pin vdd metal3 $vdd_x1 [expr {$y_pair + 5.1}] $vdd_x2 $height
 # ---------------------------------------------------------------
 # bias row: XM7, XM5, XMS2
 # ---------------------------------------------------------------
-set b_pitch 1.38
+set b_pitch 0.88
 set strip_lo [expr {$y_bias + 2.14}]
 set strip_hi [expr {$y_bias + 2.30}]
 
 # XM7, sources down to the substrate strip, drains on the out track
 set x_m7 4.6
-place xm7 sg13_lv_nmos $x_m7 $y_bias 0 0.18 w 2 l 1 nf 30 guard 0 conn_gates 1 topc 1 botc 0 viagate 0
+place xm7 sg13_lv_nmos $x_m7 $y_unit 0 0.18 w 4 l 0.5 nf 30 guard 0 conn_gates 1 topc 1 botc 0 viagate 0
 for {set k 0} {$k <= 30} {incr k} {
     set x [column $x_m7 $b_pitch $k]
     if {$k % 2 == 0} {
-        rect metal1 [expr {$x - 0.15}] [expr {$y_bias - 0.8}] [expr {$x + 0.15}] [expr {$y_bias + 0.2}]
+        rect metal1 [expr {$x - 0.15}] [expr {$y_unit - 0.8}] [expr {$x + 0.15}] [expr {$y_unit + 0.2}]
     } else {
-        tap_column $x [expr {$y_bias + 0.2}] [expr {$y_bias + 1.8}]
+        tap_column $x [expr {$y_unit + 0.2}] [expr {$y_unit + 3.8}]
     }
 }
-rect metal3 2.0 [expr {$y_bias + 0.1}] [expr {[column $x_m7 $b_pitch 29] + 0.1}] [expr {$y_bias + 1.9}]
+rect metal3 2.0 [expr {$y_unit + 0.1}] [expr {[column $x_m7 $b_pitch 29] + 0.1}] [expr {$y_unit + 3.9}]
 
 # XM5, tail on the upper track, foot on the lower
 set x_m5 48.6
-place xm5 sg13_lv_nmos $x_m5 $y_bias 0 0.18 w 2 l 1 nf 18 guard 0 conn_gates 1 topc 1 botc 0 viagate 0
+place xm5 sg13_lv_nmos $x_m5 $y_unit 0 0.18 w 4 l 0.5 nf 18 guard 0 conn_gates 1 topc 1 botc 0 viagate 0
 for {set k 0} {$k <= 18} {incr k} {
     set x [column $x_m5 $b_pitch $k]
     if {$k % 2 == 0} {
-        tap_column $x [expr {$y_bias + 0.2}] [expr {$y_bias + 0.7}]
+        tap_column $x [expr {$y_unit + 0.2}] [expr {$y_unit + 1.4}]
     } else {
-        tap_column $x [expr {$y_bias + 1.3}] [expr {$y_bias + 1.8}]
+        tap_column $x [expr {$y_unit + 2.6}] [expr {$y_unit + 3.8}]
     }
 }
-rect metal3 47.2 [expr {$y_bias + 1.2}] [expr {[column $x_m5 $b_pitch 17] + 0.1}] [expr {$y_bias + 1.9}]
-rect metal3 [expr {[column $x_m5 $b_pitch 0] - 0.1}] [expr {$y_bias + 0.1}] 88.8 [expr {$y_bias + 0.8}]
+rect metal3 47.2 [expr {$y_unit + 2.5}] [expr {[column $x_m5 $b_pitch 17] + 0.1}] [expr {$y_unit + 3.9}]
+rect metal3 [expr {[column $x_m5 $b_pitch 0] - 0.1}] [expr {$y_unit + 0.1}] 88.8 [expr {$y_unit + 1.5}]
 
 # tail from the pair down to XM5
 rect metal2 47.3 [expr {$y_bias + 2.6}] 47.6 $tail_hi
 rect via2 47.33 [expr {$tail_lo + 0.1}] 47.57 [expr {$tail_hi - 0.1}]
-rect metal3 47.2 [expr {$y_bias + 1.2}] 47.7 [expr {$y_bias + 3.1}]
+rect metal3 47.2 [expr {$y_unit + 2.5}] 47.7 [expr {$y_bias + 3.1}]
 rect via2 47.33 [expr {$y_bias + 2.65}] 47.57 [expr {$y_bias + 3.05}]
 
 # nbias along both gate strips
@@ -271,7 +274,7 @@ rect metal2 73.75 [expr {$y_bias + 3.3}] $width [expr {$y_bias + 3.6}]
 # XMS2 parks out at vss in sleep
 set x_ms2 74.4
 place xms2 sg13_lv_nmos $x_ms2 $y_bias 0 0.18 w 2 l 0.13 nf 1 guard 0 topc 1 botc 0 viagate 0
-rect metal1 $x_ms2 [expr {$y_bias - 0.8}] [expr {$x_ms2 + 0.3}] [expr {$y_bias + 0.2}]
+rect metal1 $x_ms2 [expr {$y_unit - 0.8}] [expr {$x_ms2 + 0.3}] [expr {$y_bias + 0.2}]
 rect metal1 [expr {$x_ms2 + 0.155}] $strip_lo [expr {$x_ms2 + 0.655}] [expr {$y_bias + 2.65}]
 rect metal2 [expr {$x_ms2 + 0.155}] [expr {$y_bias + 2.25}] $width [expr {$y_bias + 2.65}]
 rect via1 [expr {$x_ms2 + 0.285}] [expr {$y_bias + 2.33}] [expr {$x_ms2 + 0.525}] [expr {$y_bias + 2.57}]
@@ -279,7 +282,7 @@ tap_column [column $x_ms2 0.51 1] [expr {$y_bias + 1.3}] [expr {$y_bias + 1.8}]
 rect metal3 [expr {[column $x_ms2 0.51 1] - 0.1}] [expr {$y_bias + 1.2}] 99.4 [expr {$y_bias + 1.9}]
 
 # substrate strip under the bias row
-ptap 3.4 [expr {$y_bias - 1.4}] 76.0 [expr {$y_bias - 0.8}]
+ptap 3.4 [expr {$y_unit - 1.4}] 76.0 [expr {$y_unit - 0.8}]
 
 # ---------------------------------------------------------------
 # Cc and Rz
@@ -333,7 +336,7 @@ rect metal4 85.0 [expr {$cap_top - 2.5}] 86.5 [expr {$cap_top - 1.0}]
 rect via4 85.1 [expr {$cap_top - 2.4}] 86.4 [expr {$cap_top - 1.1}]
 
 # out riser and pin at the north-west corner
-rect metal3 2.0 [expr {$y_bias + 0.1}] 2.8 $pin_lo
+rect metal3 2.0 [expr {$y_unit + 0.1}] 2.8 $pin_lo
 pin out metal3 2.0 $pin_lo 2.8 $height
 
 # ---------------------------------------------------------------
@@ -354,9 +357,9 @@ for {set k 0} {$k <= 8} {incr k} {
     }
 }
 rect metal3 88.3 [expr {$y_ms3 + 3.5}] [expr {[column $x_ms3 0.51 7] + 0.1}] [expr {$y_ms3 + 4.5}]
-rect metal2 88.4 [expr {$y_ms3 + 3.5}] 88.8 [expr {$y_bias + 0.8}]
+rect metal2 88.4 [expr {$y_ms3 + 3.5}] 88.8 [expr {$y_unit + 1.0}]
 rect via2 88.45 [expr {$y_ms3 + 3.7}] 88.75 [expr {$y_ms3 + 4.3}]
-rect via2 88.45 [expr {$y_bias + 0.2}] 88.75 [expr {$y_bias + 0.7}]
+rect via2 88.45 [expr {$y_unit + 0.3}] 88.75 [expr {$y_unit + 0.9}]
 ptap 88.6 0.5 95.0 1.1
 
 # ---------------------------------------------------------------
@@ -387,10 +390,10 @@ pin nbias metal3 $east_pin [expr {$y_bias + 3.2}] $width [expr {$y_bias + 3.75}]
 # Risers in the outer Cc gaps tie the bias-row strip to the south pin.
 pin vss metal3 3.4 0.0 97.0 2.0
 foreach x {23.7 68.7} {
-    rect metal3 [expr {$x - 0.4}] 2.0 [expr {$x + 0.4}] [expr {$y_bias - 0.8}]
-    rect metal2 [expr {$x - 0.4}] [expr {$y_bias - 1.4}] [expr {$x + 0.4}] [expr {$y_bias - 0.8}]
-    rect via1 [expr {$x - 0.25}] [expr {$y_bias - 1.3}] [expr {$x + 0.25}] [expr {$y_bias - 0.9}]
-    rect via2 [expr {$x - 0.25}] [expr {$y_bias - 1.3}] [expr {$x + 0.25}] [expr {$y_bias - 0.9}]
+    rect metal3 [expr {$x - 0.4}] 2.0 [expr {$x + 0.4}] [expr {$y_unit - 0.8}]
+    rect metal2 [expr {$x - 0.4}] [expr {$y_unit - 1.4}] [expr {$x + 0.4}] [expr {$y_unit - 0.8}]
+    rect via1 [expr {$x - 0.25}] [expr {$y_unit - 1.3}] [expr {$x + 0.25}] [expr {$y_unit - 0.9}]
+    rect via2 [expr {$x - 0.25}] [expr {$y_unit - 1.3}] [expr {$x + 0.25}] [expr {$y_unit - 0.9}]
 }
 rect metal2 88.6 0.5 95.0 1.1
 rect via1 88.8 0.6 94.8 1.0
