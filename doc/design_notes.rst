@@ -271,3 +271,68 @@ whole deck at 27 C and draws no DC current, so the deck keeps it. These runs
 were ngspice runs of the supply deck as signoff writes it at tt. A 30 us
 transient took 28 minutes, so the deck now lets sleep rise at 12 us and
 averages the sleep current from 19 to 22 us.
+
+20. The boost leg and the ib line
+=================================
+
+The boost leg's mirror drains swung between the generator voltage and vdd
+less a VGS whenever boost switched, and their gate-drain capacitance pulled
+ib down by 23 to 29 mV at every corner, so I_B was about half its value
+through BOOST. A thin-oxide cascode (0.3 um by 1 um, gate on ib) now sits
+between each mirror device and its steering switches, so the mirror drain
+stays near 0.2 V. With the cascode alone ib still moved by 9.3 mV at tt
+(wake bench on the extraction). Most of it came from the channel's own
+wiring: the ib and ibias lines ran side by side on Metal2 for 120 um at
+1 um spacing (5.1 fF), and ibias rises to vdd in sleep and falls back at
+wake together with the first boost edge. With that capacitor taken out of a
+copy of the extraction, the figure fell to 1.6 mV. A vss shield on Metal2
+now runs between the two lines, and the wake bench prints ib_excursion_mv,
+at most 1.69 mV at ss_cold on the extraction (project row, at most 3 mV).
+
+Steering the idle current into a node held near the generator voltage was
+not taken. With a fixed gate, that node must sit above the mirror drain
+plus the cascode's saturation voltage and well below gen1's boost voltage,
+which leaves no room at ss_cold. The remaining figure has two parts that
+no sizing removes. gen1 and gen2 sit near 0 V in sleep, so at the first
+boost edge the cascode's drain collapses and the mirror drain dips by about
+80 mV for tens of nanoseconds, a spike of -1.5 mV on ib. At ss_cold gen1 in
+BOOST is only 40 mV above the mirror drain, so the cascode is in triode
+there and the drain moves by 17 mV between idle and BOOST (+1.2 mV on ib at
+the falling edge). The mirror itself stays saturated at every corner, with
+at least 0.157 V across it at ss_hot.
+
+21. The OTA tail in triode at the slow corners
+==============================================
+
+With the bias pins fed from PMOS mirrors on the channel's own vdd, the tail
+XM5 (36 um by 1 um) showed 103 mV across it against a saturation voltage of
+168 mV at ss_cold on the extraction, and the tail carried about 130 uA
+instead of 180 uA. The cause was the input pair rather than the tail. At
+0.15 um the halo raises the pair's threshold to 0.47 V (0.36 V at 0.35 um,
+one device at ss_cold, schematic), so the pair left the tail node about
+0.10 V at ss_cold, and at 180 uA no width of XM5 brings its saturation
+voltage under about 100 mV. The pair is now 120 um by 0.35 um, which leaves
+the tail 167 mV at ss_cold, and XM5 is 72 um by 0.5 um (saturation voltage
+123 mV), mirrored from a 4 um by 0.5 um bias diode. The saturation bench
+prints the margins at every corner (project rows tail_margin and
+sink_margin, at least 30 mV): 43.7 mV for the tail and 208.6 mV for the
+sink at ss_cold, and 38.2 mV in the worst of 30 fixed-seed mismatch samples
+of the bench there. A pair of 0.3 um was tried first and gave 35.8 mV, with
+one sample at 29.8 mV. The longer pair costs input capacitance (93 fF
+against 23 fF of gate capacitance) and gate current into in (12.9 pA at
+ff_hot), and the input noise at ss_hot rose from 89 to 96 fA/rtHz.
+
+The same diode fixes the ibias pin. The 2 um by 1 um diode needed a high
+VGS, which left the sleep switch XSI (gate at pd_b) little drive, and the
+pin needed 0.82 V at 9.1 uA at ss_cold. With the 4 um by 0.5 um diode and
+XSI at 4 um the pin needs 0.418 V at ss_cold (ac bench on the extraction,
+project row ibias_pin, at most 0.6 V), and 0.411 to 0.424 V over 30
+mismatch samples.
+
+The tail current still falls short of the mirror ratio. XM5 sits at 0.17 V
+where the diode sits at 0.40 V, and at 0.5 um its output conductance shows,
+so it carries 139 uA at ss_cold and 197 uA at ff_hot against 180 uA, and the
+sink 334 to 399 uA against 300 uA (saturation bench, extracted). Every row
+passes with it. A longer family of fingers (for example 8 um by 1 um) or a
+diode whose drain is held at the tail's voltage would close the gap, at
+about twice the area of the bias row.
