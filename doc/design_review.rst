@@ -226,3 +226,133 @@ the next table.
        The I-V curve reaches about -250 and +330 mV at tt and the output
        curve runs to within 1 mV of each rail. leak_thd is missed at ss_hot
        (-31.8 dB, stretch).
+
+The findings of the review of the bank plan (eight channels with a shared
+bias generator) are listed in the next table. Findings 15, 16, 18 and 19
+concern the bank, whose generator, sequencer and benches are not built yet
+(the row ``bank`` of signoff/pending). Finding 17 and part of finding 16
+concern the channel itself and are repaired in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 12 26 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The channels' ib nodes set the start-up and code-change time
+     - At 2 nA the ib node holds 0.46 pF and 56 nS, and the wire to the far
+       channel adds about 0.25 pF. The generator sinks reach 95 % of I_B
+       after 113 us at tt and 248 us at ss_cold with the wire at code 7,
+       and after 1.78 ms at code 0. A bench that measures the slices'
+       currents passes falsely, because a slice stays saturated while the
+       ib node is still charging.
+     - Fails a 200 us start-up at ss_cold, false pass if slices are measured
+     - bank_sequencer holds SLEEP for a bias-settle count of 2^bias_exp
+       cycles after rst_n is released and after every change of ib_code.
+       bias_start measures the generator sinks with the ib wires as loads,
+       at codes 0, 7 and 15 and supply ramps of 1 us and 1 ms.
+     - bias_start and bank_sequencer (bank, not built yet)
+   * - 16
+     - CI time of eight extracted channels with the routed sequencer
+     - A 30 us transient of one channel with the routed sequencer took
+       28 minutes (design note 19). A bank supply deck carries 2.6 times
+       that load per step, about 50 minutes a run, and bank_req over 60
+       mismatch samples takes about 55 minutes on 8 cores.
+     - CI over its time limit
+     - The supply decks measure in windows of a few microseconds (counts of
+       0 reach ACTIVE, SLEEP held from the start gives the sleep window).
+       The wake benches start the clock 1 us before sleep falls and the
+       wake and function benches take coarser step limits, which halves
+       their time (wake at tt from 78 to 40 s). The bank's transients run
+       the sequencer in d_cosim, and the mismatch samples of bank_req run
+       at code 7 alone.
+     - The channel's supply bench; the time of the whole CI run in the
+       README. The bank's part comes with the bank.
+   * - 17
+     - The channel's ibias pin runs out of compliance at ss_cold
+     - The pin enters through XSI (2 um by 0.13 um, gate at vdd) above the
+       diode XMB. At ss, 0 C and 1.08 V the stack needs 0.82 V at 9.1 uA.
+       The benches fed ibias from a 1.5 V bench supply, which hid it. From
+       a PMOS mirror on the 1.08 V supply the pin received 9.45 uA of
+       10 uA at 0.90 V (ac bench at ss_cold on the extraction).
+     - ibias 16 % short at +3 sigma of XSI
+     - The diode XMB is 4 um by 0.5 um (W/L of 8) and XSI 4 um by
+       0.13 um. The pin needs 0.418 V at ss_cold and 10 uA, and 0.411 to
+       0.424 V over 30 mismatch samples there (ac on the extraction).
+     - ac (ibias_pin_v, project row ibias_pin, at most 0.6 V) at every
+       corner, with every bench feeding ib and ibias from PMOS mirrors on
+       the channel's vdd
+   * - 18
+     - The ib wires beside switching ibias wires
+     - The ibias wires swing 0.2 to 0.9 V at every pd edge. Each fF from
+       such a wire to an ib wire moves I_B by 1 to 4 %, and a 1.5 mm run at
+       least space is about 150 fF.
+     - I_B moved by a factor of 3 to 200 for 13 to 100 us
+     - Every ib wire runs between two vss shields, and the drawn coupling
+       figures include the ib wires against ibias and every control line.
+     - The coupling figures of the drawn bank (bank, not built yet)
+   * - 19
+     - The core current comes from DIBL, not from the plan's formula
+     - With the pair's bodies on vss, U_T ln(K)/R_S gives 0.385 uA, and the
+       0.50 to 0.52 uA of a plain pair comes from DIBL. I_P then moves 8 %
+       from 1.08 to 1.32 V and Req drifts 7 % from 0 to 70 C. Code 0 (about
+       2.5 GOhm) lies outside the window if one extreme is taken over every
+       code.
+     - Req drift over the 5 % budget, code 0 judged wrongly
+     - The pair's drains are held equal (cascodes or a matched load) and
+       the pair stays in weak inversion. The window is judged at code 7,
+       and codes 0 and 15 are printed with no limit.
+     - bank_req at every corner and bias_start at both supply ends (bank,
+       not built yet)
+
+Two further faults were found on the extraction of the drawn channel once
+its bias pins were fed as the bank will feed them. They are listed in the
+next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 26 12 26 14
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The OTA tail is in triode at the slow corners
+     - The tail XM5 (36 um by 1 um, 180 uA) sees 103 mV across it against a
+       saturation voltage of 168 mV at ss_cold, and 148 mV against 206 mV
+       at ss_hot, so the tail carries about 130 uA instead of 180 uA and
+       the reason written beside the input pair does not hold.
+     - Tail current, gain-bandwidth and noise short at both slow corners
+     - The input pair is 120 um by 0.35 um, whose lower threshold
+       leaves the tail 167 mV at ss_cold, and XM5 is 72 um by 0.5 um with
+       a saturation voltage of 123 mV (design note 21). Tail margin 43.7 mV
+       at ss_cold (38.2 mV in the worst of 30 mismatch samples), sink
+       margin at least 179 mV. The tail current is still below the ratio
+       (139 uA at ss_cold) because of XM5's output conductance.
+     - tail_margin and sink_margin (project rows) at every corner, with
+       stability, noise and tz_band
+   * - 21
+     - The boost leg pulls ib at every boost edge
+     - The mirror drains swing between the gen voltage and vdd less a VGS
+       when boost switches, and couple through the gate-drain capacitance of
+       the 30 um by 4 um mirrors into the ib node (0.46 pF at 2 nA). ib
+       falls by 23 to 29 mV, I_B is about half its value through BOOST,
+       and at the reset release ib is still 1.3 mV low at tt and 3.7 mV low
+       (8 % of I_B) at ff_hot. The charge of the drains lifts gen2 by about
+       0.1 V at the boost edge.
+     - Wake error and boost ratio depend on a transient of I_B
+     - A thin-oxide cascode holds each mirror drain near 0.2 V, and
+       a vss shield now separates the ib and ibias lines, which coupled
+       5.1 fF (design note 20). ib moves by at most 1.69 mV (ss_cold,
+       wake on the extraction), 2.17 mV in the worst of 10 mismatch
+       samples.
+     - ib_excursion (project row, wake bench) at every corner, with wake
+       and boost_off
