@@ -27,7 +27,7 @@ LAYOUTS    := $(CELLS:%=build/layout/%.gds) build/layout/channel.gds
 FLOW_NETLIST := build/flow/results/ihp-sg13g2/wake_sequencer/base/6_final.v
 SEQUENCER_GL := build/flow/wake_sequencer_gl.spice
 
-.PHONY: all schematics netlist rtl layout flow rules coupling function test pytest signoff crossings mismatch curves clean
+.PHONY: all schematics netlist rtl layout flow rules coupling function test pytest signoff crossings mismatch curves limits clean
 .SECONDARY: $(SCHEMATICS) $(CELLS:%=cells/%.sym)
 
 all: function
@@ -166,6 +166,34 @@ curves: netlist rtl layout | $(PYENV)
 	  --ac ss_hot=build/curves/ac_ss_hot.txt --ac ff_hot=build/curves/ac_ff_hot.txt \
 	  --noise tt=build/curves/noise_tt.txt --transfer tt=build/curves/req_tt.txt \
 	  --req-tune tt=build/curves/req_tune_tt.txt --wake tt=build/curves/wake_tt.txt --out doc/plots
+
+# limits of use outside CI: each bench of benches/limits.toml at each
+# corner, one run at a time, the wake search of tools/limits.py, and a
+# table of every figure in build/limits/summary.txt
+LIMITS_CORNERS := tt ss_cold ss_hot ff_hot
+LIMITS_BENCHES := compliance psrr overload
+LIMITS_PHASES  := 0,60,120,180,240,300
+
+limits: netlist rtl layout | $(PYENV)
+	@rm -rf build/limits
+	@mkdir -p build/limits
+	@failed=0; for corner in $(LIMITS_CORNERS); do \
+	  for run in $(foreach bench,$(LIMITS_BENCHES),$(bench):$(bench):) wake_excited:wake_excited:phase=$(LIMITS_PHASES) \
+	             wake_ready:wake_excited:excite_from=30u; do \
+	    label=$${run%%:*}; rest=$${run#*:}; bench=$${rest%%:*}; at=$${rest#*:}; \
+	    log=build/limits/$${label}_$$corner.log; \
+	    $(SIGNOFF) sim benches/limits.toml $$bench --corner $$corner --samples 0 -j 1 \
+	      $${at:+--at $$at} --out build/limits/run/$${label}_$$corner > $$log 2>&1 || failed=1; \
+	    cat $$log; \
+	  done; \
+	  log=build/limits/wake_dc_$$corner.log; \
+	  SIGNOFF=$(SIGNOFF) $(PYTHON) tools/limits.py search --corner $$corner \
+	    --out build/limits/run/wake_dc_$$corner > $$log 2>&1 || failed=1; \
+	  tail -3 $$log; \
+	done; \
+	$(PYTHON) tools/limits.py summary build/limits --corners $(LIMITS_CORNERS) \
+	  -o build/limits/summary.txt || failed=1; \
+	exit $$failed
 
 clean:
 	rm -rf build

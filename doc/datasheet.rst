@@ -583,9 +583,39 @@ The macro is 180 um by 213 um (0.0383 mm2). Each leaf and the top cell are
 drawn by a Magic Tcl script of their own in ``layout/``, from the kit's
 device generators and wires at given coordinates. The analog pins are on the
 west edge (in on Metal3, out on Metal4, ib and ibias on Metal2), the control
-pins pd, reset and boost on the east edge (Metal3), and vdd and vss are 6 um
-Metal3 straps along the north and south edges. A substrate ring encloses the
-macro.
+pins pd, reset and boost on the east edge (Metal3), and vdd and vss are 8 um
+Metal3 straps along the north and south edges. The straps run the whole
+width of the macro, so channels placed side by side join their supplies by
+abutment. A substrate ring encloses the macro.
+
+The LEF abstract (``build/layout/channel.lef``, written by Magic) gives the
+use and direction of every pin, as listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Pin
+     - Direction
+     - Use
+   * - vdd
+     - INOUT
+     - POWER
+   * - vss
+     - INOUT
+     - GROUND
+   * - in
+     - INOUT
+     - ANALOG
+   * - out
+     - OUTPUT
+     - ANALOG
+   * - ib, ibias
+     - INPUT
+     - ANALOG
+   * - pd, reset, boost
+     - INPUT
+     - SIGNAL
 
 .. image:: plots/channel_layout.png
    :alt: Layout of channel

@@ -284,9 +284,11 @@ the lower left corner of the macro).
 | control cells | 158, 92 | 10.1 x 3.8 | the six kit cells in one row, each output rising to a Metal4 spine line |
 
 The analog pins are on the west edge (in on Metal3, out on Metal4, ib and
-ibias on Metal2) and the control pins on the east edge (Metal3). vss and vdd are
-6 um Metal3 straps along the south and north edges, and a substrate ring
-encloses the macro. in joins the OTA and the feedback cell in 6 um of
+ibias on Metal2, with a vss shield between them) and the control pins on the
+east edge (Metal3). vss and vdd are 8 um Metal3 straps along the south and
+north edges that run the whole width of the macro, so channels placed side
+by side join their supplies by abutment, and a substrate ring encloses the
+macro. in joins the OTA and the feedback cell in 6 um of
 Metal3. gen1 and gen2 cross the 6 um channel between the feedback cell and
 bias_mirror and boost_leg with a vss shield between them, and where one must
 cross the other it passes on a Metal2 bridge under the shield. The control
@@ -302,7 +304,7 @@ project's own `make rules` and `make coupling`, which CI runs.
 | DRC, the kit's KLayout deck | no violation in any leaf or in channel |
 | LVS | every leaf and channel match (channel with its six standard cells) |
 | wiring capacitance of the extraction | 1406 fF in channel |
-| LEF abstract of channel (Magic) | 180 by 213 um, 9 pins, all metal under a PIN or OBS |
+| LEF abstract of channel (Magic) | 180 by 213 um, 9 pins, all metal under a PIN or OBS; vdd USE POWER and vss USE GROUND (INOUT), in INOUT and out OUTPUT (ANALOG), ib and ibias INPUT (ANALOG), pd, reset and boost INPUT (SIGNAL) |
 | tz_band on the extraction of channel alone | 0.94 dB at ss_hot, at most 3 dB |
 | largest distance from an N+ area outside a well to a substrate tie (LU.b) | 8.91 um, at most 20 um |
 | least space beside a Metal1 line wider than 0.3 um over a run above 1 um | 0.250 um, at least 0.22 um |
@@ -460,3 +462,8 @@ numpy, pytest, matplotlib and the klayout module. `.ci/run` installs make,
 patch and Python's venv module from the distribution, and numpy, pytest,
 klayout and matplotlib into a virtual environment under `build/`, and checks
 that the rest is present, OpenROAD and $FLOW_HOME included.
+
+## 8. Licence
+
+The project is released under the Apache License, Version 2.0, the licence
+of the IHP SG13G2 PDK. Its text is in `LICENSE`.
