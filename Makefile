@@ -167,33 +167,35 @@ curves: netlist rtl layout | $(PYENV)
 	  --noise tt=build/curves/noise_tt.txt --transfer tt=build/curves/req_tt.txt \
 	  --req-tune tt=build/curves/req_tune_tt.txt --wake tt=build/curves/wake_tt.txt --out doc/plots
 
-# limits of use outside CI: each bench of benches/limits.toml at each
-# corner, one run at a time, the wake search of tools/limits.py, and a
-# table of every figure in build/limits/summary.txt
+# limits of use outside CI: each bench of benches/limits.toml and the wake
+# search of tools/limits.py at each corner, one run at a time within a
+# corner, then a table of every figure in build/limits/summary.txt.
+# `make -j4 limits` runs the four corners side by side.
 LIMITS_CORNERS := tt ss_cold ss_hot ff_hot
 LIMITS_BENCHES := compliance psrr overload
 LIMITS_PHASES  := 0,60,120,180,240,300
 
-limits: netlist rtl layout | $(PYENV)
-	@rm -rf build/limits
-	@mkdir -p build/limits
-	@failed=0; for corner in $(LIMITS_CORNERS); do \
-	  for run in $(foreach bench,$(LIMITS_BENCHES),$(bench):$(bench):) wake_excited:wake_excited:phase=$(LIMITS_PHASES) \
-	             wake_ready:wake_excited:excite_from=30u; do \
-	    label=$${run%%:*}; rest=$${run#*:}; bench=$${rest%%:*}; at=$${rest#*:}; \
-	    log=build/limits/$${label}_$$corner.log; \
-	    $(SIGNOFF) sim benches/limits.toml $$bench --corner $$corner --samples 0 -j 1 \
-	      $${at:+--at $$at} --out build/limits/run/$${label}_$$corner > $$log 2>&1 || failed=1; \
-	    cat $$log; \
-	  done; \
-	  log=build/limits/wake_dc_$$corner.log; \
-	  SIGNOFF=$(SIGNOFF) $(PYTHON) tools/limits.py search --corner $$corner \
-	    --out build/limits/run/wake_dc_$$corner > $$log 2>&1 || failed=1; \
-	  tail -3 $$log; \
-	done; \
+limits: $(LIMITS_CORNERS:%=build/limits/%.done) | $(PYENV)
 	$(PYTHON) tools/limits.py summary build/limits --corners $(LIMITS_CORNERS) \
-	  -o build/limits/summary.txt || failed=1; \
-	exit $$failed
+	  -o build/limits/summary.txt
+
+build/limits/%.done: netlist rtl layout | $(PYENV)
+	@mkdir -p build/limits
+	@rm -rf $@ build/limits/*_$*.log build/limits/run/*_$*
+	@failed=0; corner=$*; \
+	for run in $(foreach bench,$(LIMITS_BENCHES),$(bench):$(bench):) wake_excited:wake_excited:phase=$(LIMITS_PHASES) \
+	           wake_ready:wake_excited:excite_from=30u; do \
+	  label=$${run%%:*}; rest=$${run#*:}; bench=$${rest%%:*}; at=$${rest#*:}; \
+	  log=build/limits/$${label}_$$corner.log; \
+	  $(SIGNOFF) sim benches/limits.toml $$bench --corner $$corner --samples 0 -j 1 \
+	    $${at:+--at $$at} --out build/limits/run/$${label}_$$corner > $$log 2>&1 || failed=1; \
+	  cat $$log; \
+	done; \
+	log=build/limits/wake_dc_$$corner.log; \
+	SIGNOFF=$(SIGNOFF) $(PYTHON) tools/limits.py search --corner $$corner \
+	  --out build/limits/run/wake_dc_$$corner > $$log 2>&1 || failed=1; \
+	tail -3 $$log; \
+	test $$failed = 0 && touch $@
 
 clean:
 	rm -rf build

@@ -40,23 +40,23 @@ rsat sat 0 1meg
 .control
 set num_threads=1
 
-* steps of 1 pA to vsweep 4, then of 0.1 nA
-dc vsweep 0 9 0.05
+* steps of 2 pA to vsweep 4, then of 0.2 nA
+dc vsweep 0 9 0.1
 let out_op = v(out)[0]
 let gen1_op = v(x1.gen1)[0]
 let gen2_op = v(x1.gen2)[0]
 print out_op gen1_op gen2_op
 
 * slope over plus and minus 20 pA
-let req_mohm = (v(out)[60] - v(out)[20]) / 40p / 1e6
+let req_mohm = (v(out)[30] - v(out)[10]) / 40p / 1e6
 print req_mohm
 
-* both directions over plus and minus 2 nA: up from index 100 to 140, down
-* from 140 to 180, crossing 0 A at 120 and 160
-let out_at_plus_2na = v(out)[140]
-let out_at_minus_2na = v(out)[180]
-let step_zero = abs(v(out)[120] - v(out)[160])
-let step_end = abs(v(out)[100] - v(out)[180])
+* both directions over plus and minus 2 nA: up from index 50 to 70, down
+* from 70 to 90, crossing 0 A at 60 and 80
+let out_at_plus_2na = v(out)[70]
+let out_at_minus_2na = v(out)[90]
+let step_zero = abs(v(out)[60] - v(out)[80])
+let step_end = abs(v(out)[50] - v(out)[90])
 * the larger of the two steps; ngspice reads > and < in a control line as
 * redirection, so max and min are written out
 let hysteresis_mv = 1000 * (step_zero + step_end + abs(step_zero - step_end)) / 2
@@ -72,9 +72,9 @@ print sink_headroom_mv
 * record of the plus and minus 2 nA part for the datasheet curves, vsweep 5
 * to 9, with the input current of bin from its pwl; the record needs a scale
 * of its own length
-let sweep_v = v(sweep)[100,180]
+let sweep_v = v(sweep)[50,90]
 let in_na = 2 - 2 * abs(sweep_v - 7)
-let out_v = v(out)[100,180]
+let out_v = v(out)[50,90]
 setscale sweep_v
 set wr_singlescale
 set wr_vecnames

@@ -8,10 +8,12 @@
 vsrc src_m 0 {vdd/2}
 
 * clock, reset and sleep through 50 Ohm; sleep falls at 20 us
-* The clock starts 1 us before sleep falls. The channel has no clock pin and
-* the sequencer holds SLEEP from reset, so the first 19 us lose nothing, and
-* without 190 clock periods of edges the run takes half the time.
-vclk clk_s 0 pulse(0 {vdd} 19.01u 1n 1n 49n 100n)
+* The clock runs for 110 periods, from 1 us before sleep falls to 1.8 us
+* after the reset release. The channel has no clock pin, the sequencer
+* holds SLEEP from reset before it and ACTIVE after it, so nothing is lost,
+* and without the other 290 periods of edges the run takes a third of the
+* time.
+vclk clk_s 0 pulse(0 {vdd} 19.01u 1n 1n 49n 100n 110)
 vrst rst_n_s 0 pulse(0 {vdd} 100n 1n 1n 1 2)
 vslp sleep_s 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
 rclk clk_s clk_a 50
