@@ -233,10 +233,11 @@ The rows of the specification are given in the following table, with the
 least, typical (tt) and greatest value over the corners and the run that
 made each. The supply bench runs the routed netlist of the sequencer from the
 flow, built from the kit's standard-cell SPICE, on the channel's own vdd,
-with clk at 10 MHz through the whole sleep, so the power-down current
-includes the clock gate, the leakage of the logic and the 60 nA that the
-boost leg steers into vdd. It is 212 nA at 27 C and 1.2 V and 356 nA at 70 C
-and 1.32 V (run B).
+with clk at 10 MHz, so the power-down current includes the clock gate, the
+leakage of the logic and the current that the boost leg steers into vdd. It
+is 205.6 nA at 27 C and 1.2 V and 353 nA at 70 C and 1.32 V (run A). Every
+bench feeds ib and ibias from PMOS mirrors on the channel's vdd, which the
+supply meter leaves out.
 
 .. electrical-table-start
 
@@ -257,117 +258,117 @@ and 1.32 V (run B).
      - Run
    * - largest deviation of the transimpedance from 1/(2 pi f 500 fF) from 100 kHz to 10 MHz, 1 pF source, extracted
      - every corner
-     - 0.109
-     - 0.109
-     - 0.940
+     - 0.133
+     - 0.133
+     - 0.968
      - dB
      - at most 3
      - extraction
      - A
    * - low-frequency Req at I_B = 2 nA, untrimmed, slope of a DC sweep of the input current across zero
      - every corner
-     - 287
+     - 285
      - 309
-     - 353
+     - 351
      - MOhm
      - at least 100 and at most 1000
      - extraction
      - A
    * - low-frequency Req at I_B = 2 nA in every mismatch sample
      - ss_cold, ss_hot, 60 mismatch samples
-     - 238
+     - 229
      - -
-     - 389
+     - 391
      - MOhm
      - at least 100 and at most 1000
      - extraction
      - A
    * - input-referred current noise at 1 MHz from .noise, extracted
      - every corner
-     - 77.9
-     - 79.6
-     - 89.0
+     - 82.0
+     - 84.0
+     - 96.0
      - fA/rtHz
      - at most 300
      - extraction
      - A
    * - output against its DC operating point 20 us after power-down is released, no input, sequencer acting
      - every corner
-     - 0.599
-     - 0.599
-     - 1.33
+     - 0.266
+     - 0.266
+     - 1.40
      - mV
      - at most 5
      - extraction
      - A
    * - wake-up settling in every mismatch sample
      - ss_cold, ss_hot, 20 mismatch samples
-     - 0.594
+     - 0.220
      - -
-     - 1.06
+     - 0.666
      - mV
      - at most 5
      - extraction
      - A
    * - active supply current at typical
      - tt
-     - 500
-     - 500
-     - 500
+     - 556
+     - 556
+     - 556
      - uA
      - at most 1200
      - extraction, logic from the kit's SPICE
-     - B
+     - A
    * - power-down supply current at 70 C, typical process
      - tt, temp 70, vdd 1.32
-     - 356
-     - 356
-     - 356
+     - 353
+     - 353
+     - 353
      - nA
      - at most 1000
      - extraction, logic from the kit's SPICE
-     - B
+     - A
    * - model against transistors on transimpedance at 1 MHz
      - every corner
-     - 0.00710
-     - 0.00750
-     - 0.00780
+     - 0.00770
+     - 0.0100
+     - 0.0107
      - dB
      - at most 0.5
      - model against extraction
      - A
    * - transimpedance at 1 MHz against 1/(2 pi f 500 fF) in a transient after wake-up by the sequencer
      - tt
-     - 0.107
-     - 0.107
-     - 0.107
+     - 0.134
+     - 0.134
+     - 0.134
      - dB
      - at most 1.5
      - extraction
      - A
    * - transimpedance at 1 MHz against 1/(2 pi f 500 fF) in a transient after wake-up by the sequencer
      - every corner
-     - 0.107
-     - 0.107
-     - 0.935
+     - 0.134
+     - 0.134
+     - 0.969
      - dB
      - at most 1.5
      - extraction
      - A
    * - phase margin of the transimpedance loop, active, 1 pF source and 1 pF load
      - every corner
-     - 82.8
-     - 86.1
-     - 90.3
+     - 83.2
+     - 85.9
+     - 89.9
      - deg
      - at least 45
      - extracted leaves, ideal top wiring
      - A
    * - phase margin of the loop while the reset switch is closed during wake-up
      - every corner
-     - 83.3
-     - 87.0
-     - 90.7
+     - 83.6
+     - 86.7
+     - 90.4
      - deg
      - at least 45
      - extracted leaves, ideal top wiring
@@ -419,48 +420,84 @@ and 1.32 V (run B).
      - A
    * - THD at 0.4 Vpp output and 1 MHz, no DC input, on transistors (stretch)
      - every corner
-     - -75.3
-     - -75.2
-     - -72.8
+     - -74.8
+     - -71.1
+     - -68.5
      - dB
      - at most -40
      - extraction
      - A
    * - distance of the output from either rail with 2 nA of DC input and 0.4 Vpp at 1 MHz, on the model (stretch)
      - every corner
-     - 0.119
-     - 0.218
-     - 0.257
+     - 0.118
+     - 0.219
+     - 0.259
      - V
      - at least 0.1
      - model
      - A
    * - THD with 2 nA of DC input and 0.4 Vpp at 1 MHz, on the model (stretch, missed)
      - every corner
-     - -60.3
-     - -56.2
-     - -31.8
+     - -61.3
+     - -57.5
+     - -32.9
      - dB
      - at most -34
      - model
      - A
    * - output against its DC operating point 20 us after power-down is released, vcm at a rail when sleep falls
      - every corner, rail_level 0 and 1
-     - 0.587
-     - 0.587 to 0.616
-     - 1.35
+     - 0.254
+     - 0.254 to 0.276
+     - 1.41
      - mV
      - at most 5
      - extraction
      - A
    * - off-current of the boost leg into gen1 or gen2, nodes held at a replica's rest voltage and 100 mV either side
      - every corner
-     - 0.000809
+     - 0.000808
      - 0.0145
      - 0.211
      - pA
      - at most 20
      - extracted leaves
+     - A
+   * - largest move of ib from its ACTIVE operating point, from sleep falling to 20 us later
+     - every corner
+     - 1.000
+     - 1.68
+     - 1.69
+     - mV
+     - at most 3
+     - extraction
+     - A
+   * - voltage that the ibias pin needs at the 10 uA of its PMOS mirror, XSI and the diode XMB in series
+     - every corner
+     - 0.277
+     - 0.346
+     - 0.418
+     - V
+     - at most 0.6
+     - extraction
+     - A
+   * - VDS less VDSAT of the OTA tail XM5 at the operating point; 30 mV covers mismatch (sigma 2.9 mV at ss_cold) and the soft edge of saturation in moderate inversion
+     - every corner
+     - 43.7
+     - 146
+     - 252
+     - mV
+     - at least 30
+     - extraction
+     - A
+   * - VDS less VDSAT of the second-stage sink XM7 at the low peak of a 0.4 Vpp output swing; 30 mV covers mismatch as for tail_margin
+     - every corner
+     - 179
+     - 258
+     - 302
+     - mV
+     - at least 30
+     - extraction
      - A
 
 The runs named in the last column are listed in the following table.
@@ -472,9 +509,7 @@ The runs named in the last column are listed in the following table.
    * - Run
      - Command and netlist
    * - A
-     - signoff run signoff/channel.toml, commit 38b80da, 2026-12-24: every bench on the extraction of channel (stability with extracted leaves), the model benches with parameters from the extraction, the sequencer flow
-   * - B
-     - signoff sim signoff/channel.toml supply --corner tt --samples 0, commit 4973d81, 2026-12-24: the extraction of channel with the routed sequencer from the kit's standard-cell SPICE
+     - signoff run signoff/channel.toml in .ci/run on a clean clone, commit a797195, 2026-12-25: every bench on the extraction of channel (stability with extracted leaves, supply with the routed sequencer from the kit's standard-cell SPICE), the model benches with parameters from the extraction, the sequencer flow
 .. electrical-table-end
 
 5. Main curves
@@ -694,7 +729,269 @@ values are given in the following table.
      - 0.044 mV
      - ff_hot at 1.08 V
 
-8. Limits of the data
+8. Limits of use
+================
+
+The figures of this section carry no limit. They come from the benches of
+``benches/limits.toml``, which ``make -j4 limits`` runs outside CI on the
+flat extraction of the drawn channel at each corner, and which write a
+table of every figure to build/limits/summary.txt. The figures below are
+from the run of 2026-12-25 on the design of this datasheet.
+
+8.1 Compliance of the bias pins
+-------------------------------
+
+The bias pins sink their currents into diode-connected devices, so each
+pin sits at a voltage set by its current. The source of the chip must
+deliver the current at that voltage or above it. The compliance bench feeds
+each pin from an ideal source and sweeps it (ib from 0.1 to 4 nA, ibias
+from 1 to 20 uA). The next table gives the pin voltage at the nominal
+current, the headroom that leaves a source on the same vdd, and the share
+of the nominal current that arrives if the source cannot rise above 50 mV
+below the nominal pin voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - ib pin at 2 nA
+     - ib headroom
+     - ib at 50 mV less
+     - ibias pin at 10 uA
+     - ibias headroom
+     - ibias at 50 mV less
+   * - tt
+     - 0.427 V
+     - 0.773 V
+     - 24.5 %
+     - 0.344 V
+     - 0.856 V
+     - 39.4 %
+   * - ss_cold
+     - 0.509 V
+     - 0.571 V
+     - 21.3 %
+     - 0.417 V
+     - 0.663 V
+     - 43.9 %
+   * - ss_hot
+     - 0.404 V
+     - 0.676 V
+     - 30.1 %
+     - 0.374 V
+     - 0.706 V
+     - 47.1 %
+   * - ff_hot
+     - 0.315 V
+     - 1.005 V
+     - 29.7 %
+     - 0.274 V
+     - 1.046 V
+     - 42.8 %
+
+A user must feed ib and ibias from sources that stay in saturation up to
+0.55 V (ib) and 0.45 V (ibias) at 1.08 V, for example PMOS mirrors on the
+channel's vdd whose saturation voltage is under 0.5 V. Every bench of the
+channel feeds both pins in that way (benches/rig.inc), and the ac bench
+prints both pin voltages at every corner in CI (project row ibias_pin, at
+most 0.6 V).
+
+8.2 Supply rejection
+--------------------
+
+The psrr bench puts a small ripple on vdd and divides the output by the
+transimpedance at the same frequency, which gives the input current that
+would make the same output, in nA per volt of ripple. The first figure has
+the ripple on the bias mirrors of the bench as well, as they sit on vdd.
+The second has it on the channel's vdd alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz
+     - 100 kHz, channel alone
+     - 1 MHz, channel alone
+     - 10 MHz, channel alone
+   * - tt
+     - 132 nA/V
+     - 295 nA/V
+     - 7.0 uA/V
+     - 132 nA/V
+     - 297 nA/V
+     - 7.1 uA/V
+   * - ss_cold
+     - 115 nA/V
+     - 282 nA/V
+     - 8.0 uA/V
+     - 115 nA/V
+     - 284 nA/V
+     - 8.1 uA/V
+   * - ss_hot
+     - 114 nA/V
+     - 274 nA/V
+     - 9.1 uA/V
+     - 114 nA/V
+     - 276 nA/V
+     - 9.2 uA/V
+   * - ff_hot
+     - 152 nA/V
+     - 308 nA/V
+     - 6.3 uA/V
+     - 152 nA/V
+     - 309 nA/V
+     - 6.3 uA/V
+
+At 1 MHz, 1 mV of ripple on vdd reads as about 0.3 pA at the input,
+against a probe current of 0.63 uA at 0.4 Vpp. Above 1 MHz the rejection
+falls with the loop gain, and 1 mV at 10 MHz reads as 9 pA. A user must
+keep the channel's vdd clean at the excitation frequency and its
+harmonics, for example with its own decoupling, and should not let a
+switching supply put ripple at or near the probe frequency.
+
+8.3 Recovery from an input overload
+-----------------------------------
+
+The overload bench drives 2 uA into or out of in for 5 us, three times the
+peak probe current of a 0.4 Vpp output, which holds out at a rail, and
+releases it. The pseudo-resistor returns the charge left on Cf slowly. The
+next table gives the time from the release until out stays within 50 mV and
+within 5 mV of its value before the overload.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Low rail, 50 mV
+     - Low rail, 5 mV
+     - High rail, 50 mV
+     - High rail, 5 mV
+   * - tt
+     - 223 us
+     - 583 us
+     - 242 us
+     - 603 us
+   * - ss_cold
+     - 210 us
+     - 573 us
+     - 234 us
+     - 601 us
+   * - ss_hot
+     - 299 us
+     - 750 us
+     - 343 us
+     - 798 us
+   * - ff_hot
+     - 207 us
+     - 512 us
+     - 219 us
+     - 523 us
+
+A user who can overload the input must wait 0.8 ms after the overload ends
+before trusting the output to 5 mV, or put the channel through a sleep and
+wake (section 3), whose reset switch discharges Cf. The second way was not
+run as a bench after an overload.
+
+8.4 Wake with a non-quiet input
+-------------------------------
+
+The wake row (section 4) is met with no input. A steady current into in
+moves the output by Req times that current, and the channel reaches that
+new point only with the time constant Req Cf (about 150 us), so after the
+reset is released the output creeps towards it long after the 20 us of the
+row. The wake_dc bench wakes the channel with a steady input current
+present from the start and judges the output 20 us after sleep falls
+against the ACTIVE operating point with the same current. A search of
+halvings (tools/limits.py) gives the largest current into and out of in for
+which the wake row's 5 mV still holds, as listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Corner
+     - Largest current into in
+     - Largest current out of in
+   * - tt
+     - 17.78 pA
+     - 15.4 pA
+   * - ss_cold
+     - 15.4 pA
+     - 17.78 pA
+   * - ss_hot
+     - 11.55 pA
+     - 15.4 pA
+   * - ff_hot
+     - 23.71 pA
+     - 13.34 pA
+
+The search halves the step between a current that holds and one that
+fails, so the true limit lies below the next step up (at most 16 % above
+each figure). At 100 pA the error was 26 to 32 mV at tt, ss_cold and ss_hot.
+
+A probe excited through the wake is worse. The wake_excited bench drives
+0.1 V at 1 MHz through the 1 pF probe (0.4 Vpp at out) from the start of
+the run, and the reset is released at a phase of the excitation set by the
+start phase. The charge of Cf at that instant is held, so the mean of out
+20 us after sleep falls is offset by up to the amplitude of the output
+swing, with a sign that follows the phase of the release, as the next table
+shows (mean of out over its last two periods against the quiet operating
+point).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Phase of the release
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 13 deg
+     - -3 mV
+     - -49 mV
+     - -28 mV
+     - +8 mV
+   * - 73 deg
+     - +134 mV
+     - +74 mV
+     - +110 mV
+     - +151 mV
+   * - 133 deg
+     - +136 mV
+     - +118 mV
+     - +137 mV
+     - +142 mV
+   * - 193 deg
+     - +1 mV
+     - +54 mV
+     - +29 mV
+     - -13 mV
+   * - 253 deg
+     - -139 mV
+     - -64 mV
+     - -109 mV
+     - -158 mV
+   * - 313 deg
+     - -140 mV
+     - -115 mV
+     - -137 mV
+     - -150 mV
+
+With the excitation started at 30 us, 1.8 us after ready, the offset is
+-0.27 mV at tt, 0.37 mV at ss_cold, 0.97 mV at ss_hot and -1.47 mV at
+ff_hot. A user must therefore keep the probe's excitation off until ready
+is high and keep the steady input current within the limits of the first
+table through the wake. An excitation that must run through a wake leaves
+an offset that decays with Req Cf, so the output must not be trusted until
+about 1 ms after ready.
+
+9. Limits of the data
 =====================
 
 Every figure in this datasheet comes from simulation. None is measured on
@@ -725,5 +1022,6 @@ silicon. The simulations leave out the following.
   drawn out of in), because the mean output then sits at 0.76 V and the
   0.4 Vpp swing peaks 0.125 V under the 1.08 V rail, where the output stage
   has begun to bend.
-- The bias currents ib and ibias come from PMOS mirrors on a separate bench
-  supply, which stay in saturation while the channel disconnects them.
+- The bias currents ib and ibias come from PMOS mirrors on the channel's own
+  vdd, fed by ideal references of 2 nA and 10 uA. A generator on the chip
+  adds its own spread and noise, which these benches leave out.

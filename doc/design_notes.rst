@@ -336,3 +336,24 @@ sink 334 to 399 uA against 300 uA (saturation bench, extracted). Every row
 passes with it. A longer family of fingers (for example 8 um by 1 um) or a
 diode whose drain is held at the tail's voltage would close the gap, at
 about twice the area of the bias row.
+
+22. CI time
+===========
+
+The supply deck with the routed sequencer took about 20 of the 27 minutes
+of a clean-clone CI run. A first cut in short windows (sleep held from the
+start, then a wake with a boost count of 0 and a settle count of 32) still
+took 8 minutes a point, because the vcm filter must settle for 3.4 us
+before the ACTIVE window is right. A settle count of 12 left vcm 8 mV short
+of vcm_ret and the active current still creeping by 2.6 uA. With that deck
+and the wake benches at half their time, .ci/run on a clean clone took
+17.3 minutes on 8 cores and 84.6 minutes of user time, over the 60 minutes
+allowed. The supply deck now makes two runs of 1.4 and 2 us. In the second,
+bench switches hold the channel's pins at their ACTIVE levels from the
+operating point while the sequencer reaches ACTIVE with counts of 0, so
+the ACTIVE window starts settled (556.4 uA at tt against 556.3 uA from the
+long wake, supply bench on the extraction). The clock of the wake benches
+runs for 110 periods around the wake alone, and the req sweep takes 91
+points instead of 181, with the same Req at tt to 0.01 MOhm. The run of the
+supply bench fell from 477 to 173 s and that of the wake bench from 78 to
+23 s at tt.

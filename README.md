@@ -62,8 +62,8 @@ The pins of `channel` and of the sequencer are given in the next table.
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) | one supply for analog and logic |
 | in | analog | vcm | probe input, virtual ground |
 | out | analog | vcm, 0.4 Vpp in band | output into 1 pF |
-| ib | bias, sunk | 2 nA | sets Req; keeps flowing in sleep |
-| ibias | bias, sunk | 10 uA | OTA reference, disconnected in sleep |
+| ib | bias, sunk | 2 nA | sets Req; keeps flowing in sleep; the pin sits at 0.32 to 0.51 V |
+| ibias | bias, sunk | 10 uA | OTA reference, disconnected in sleep; the pin sits at 0.27 to 0.42 V |
 | pd, reset, boost | input | | from the sequencer |
 | clk | input | 10 MHz | sequencer clock |
 | rst_n | input | | asynchronous reset, active low |
@@ -81,8 +81,9 @@ counts (wake bench).
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with
 its least, typical and greatest value over the corners, the main curves, the
 layout and the limits of the data. The worst values are given in the
-following table. Every figure in it was made by one `signoff run
-signoff/channel.toml` on 2026-12-24 (commit 38b80da), on the extraction of
+following table. Every figure in it was made by the `signoff run
+signoff/channel.toml` of `.ci/run` on a clean clone on 2026-12-25 (commit
+a797195), on the extraction of
 the whole drawn channel (Magic, capacitance only, flat with every wire
 between the leaves), except where the table names another run. The standard
 cells are simulated from the kit's SPICE netlists. The stability deck opens
@@ -96,24 +97,28 @@ parameters from block simulations of the extraction at each corner (section
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| tz_band, deviation from 1/(2 pi f Cf), 100 kHz to 10 MHz | at most 3 dB | 0.94 dB | ss_hot | extracted |
-| req, Req at 2 nA | 100 to 1000 MOhm | 287 to 353 MOhm | ss_cold, ss_hot | extracted |
-| req_mismatch, 30 samples each | 100 to 1000 MOhm | 238 to 389 MOhm | ss_cold, ss_hot | extracted |
-| noise, input current noise at 1 MHz | at most 300 fA/rtHz | 89 fA/rtHz | ss_hot | extracted |
-| wake, error 20 us after sleep falls | at most 5 mV | 1.33 mV | ff_hot | extracted |
-| wake_mismatch, 10 samples each | at most 5 mV | 1.06 mV | ss_hot | extracted |
-| supply_active | at most 1200 uA | 500.4 uA | tt | extracted, with the routed sequencer |
-| supply_sleep, 70 C and 1.32 V | at most 1000 nA | 356 nA | tt | extracted, with the routed sequencer |
-| function_tt, transimpedance at 1 MHz after wake | at most 1.5 dB | 0.11 dB | tt | extracted |
-| function | at most 1.5 dB | 0.94 dB | ss_hot | extracted |
-| stability, phase margin | at least 45 deg | 82.8 deg | ff_hot | extracted leaves, ideal top wiring |
-| stability_reset | at least 45 deg | 83.3 deg | ff_hot | extracted leaves, ideal top wiring |
-| wake_from_rails (own row), vcm at 0 or vdd when sleep falls | at most 5 mV | 1.35 mV | ff_hot, vcm at vdd | extracted |
+| tz_band, deviation from 1/(2 pi f Cf), 100 kHz to 10 MHz | at most 3 dB | 0.97 dB | ss_hot | extracted |
+| req, Req at 2 nA | 100 to 1000 MOhm | 286 to 351 MOhm | ss_cold, ss_hot | extracted |
+| req_mismatch, 30 samples each | 100 to 1000 MOhm | 229 to 391 MOhm | ss_cold, ss_hot | extracted |
+| noise, input current noise at 1 MHz | at most 300 fA/rtHz | 96 fA/rtHz | ss_hot | extracted |
+| wake, error 20 us after sleep falls | at most 5 mV | 1.40 mV | ff_hot | extracted |
+| wake_mismatch, 10 samples each | at most 5 mV | 0.67 mV | ss_hot | extracted |
+| supply_active | at most 1200 uA | 556.4 uA | tt | extracted, with the routed sequencer |
+| supply_sleep, 70 C and 1.32 V | at most 1000 nA | 353 nA | tt | extracted, with the routed sequencer |
+| function_tt, transimpedance at 1 MHz after wake | at most 1.5 dB | 0.13 dB | tt | extracted |
+| function | at most 1.5 dB | 0.97 dB | ss_hot | extracted |
+| stability, phase margin | at least 45 deg | 83.2 deg | ff_hot | extracted leaves, ideal top wiring |
+| stability_reset | at least 45 deg | 83.6 deg | ff_hot | extracted leaves, ideal top wiring |
+| wake_from_rails (own row), vcm at 0 or vdd when sleep falls | at most 5 mV | 1.41 mV | ff_hot, vcm at 0 | extracted |
+| ib_excursion (own row), largest move of ib through the wake | at most 3 mV | 1.69 mV | ss_cold | extracted |
+| ibias_pin (own row), ibias pin voltage at 10 uA | at most 0.6 V | 0.418 V | ss_cold | extracted |
+| tail_margin (own row), VDS less VDSAT of the OTA tail | at least 30 mV | 43.7 mV | ss_cold | extracted |
+| sink_margin (own row), VDS less VDSAT of the OTA sink at the low peak of 0.4 Vpp | at least 30 mV | 179 mV | ss_hot | extracted |
 | boost_off (own row), boost leg off-current into gen1 or gen2 | at most 20 pA | 0.21 pA | ff_hot | extracted leaves |
-| thd (stretch), 0.4 Vpp at 1 MHz | at most -40 dB | -72.8 dB | ss_cold | extracted |
-| model_agree, model against transistors at 1 MHz | at most 0.5 dB | 0.0078 dB | ff_hot | model against extracted |
-| leak_headroom (stretch), 2 nA and 0.4 Vpp at 1 MHz | at least 0.1 V | 0.119 V | ss_hot, +2 nA | model |
-| leak_thd (stretch), 2 nA and 0.4 Vpp at 1 MHz | at most -34 dB | -31.8 dB, missed | ss_hot, -2 nA | model |
+| thd (stretch), 0.4 Vpp at 1 MHz | at most -40 dB | -68.5 dB | ff_hot | extracted |
+| model_agree, model against transistors at 1 MHz | at most 0.5 dB | 0.0107 dB | ff_hot | model against extracted |
+| leak_headroom (stretch), 2 nA and 0.4 Vpp at 1 MHz | at least 0.1 V | 0.118 V | ss_hot, +2 nA | model |
+| leak_thd (stretch), 2 nA and 0.4 Vpp at 1 MHz | at most -34 dB | -32.9 dB, missed | ss_hot, -2 nA | model |
 | sequencer_bench, failures | 0 | 0 of 2156 checks | tt | RTL around the model |
 | sequencer_reset, unknown outputs after reset | 0 | 0 of 7 points | tt | RTL in Icarus |
 | flow_violations, routing, antenna and electrical violations of the sequencer | 0 | 0 | slow, fast | routed, stock flow |
@@ -121,24 +126,39 @@ parameters from block simulations of the extraction at each corner (section
 | flow_slack_fast, worst setup or hold slack with a 5 % derate | at least 0 ns | 0.135 ns, hold | fast, 1.32 V, -40 C | routed, stock flow |
 
 The stretch row leak_thd is missed at ss_hot only (model_leak at ss_hot:
--31.8 dB with 2 nA drawn out of in, -37.9 dB with 2 nA into it). The leakage
+-32.9 dB with 2 nA drawn out of in, -52.9 dB with 2 nA into it). The leakage
 moves the mean output to 0.76 V, so the 0.4 Vpp swing peaks 0.125 V under
 the 1.08 V rail, where the static curve of the output stage into its load
 has already bent. A stretch row gates nothing, and signoff prints it as
-missed. The other three corners give -52.4 dB or better.
+missed. The other three corners give -52.8 dB or better.
 
 The transimpedance deviation at the slow and fast corners is mostly the
 +-10 % of Cf at the wcs and bcs capacitor corners. The supply bench runs the
 routed netlist of the sequencer from the flow (`tools/gate_spice.py` turns
 it into a subcircuit of the kit's standard cells) on the channel's own vdd,
-with clk running at 10 MHz through the whole sleep, so the sleep figure
-includes the clock gate and the leakage of the logic, and the 60 nA that the
-boost leg steers into vdd. The two supply rows come from `signoff sim
-signoff/channel.toml supply --corner tt` after the change (design note 19);
-the same deck gave 212 nA in sleep at 27 C and 1.2 V. With the sequencer
-in d_cosim, which draws nothing, the sleep figure was 66 nA. What is not met
-or not built is listed in `signoff/pending`, which is empty. The wake error
-grew from 0.50 mV on the schematic to 1.33 mV on the extraction at ff_hot.
+with clk running at 10 MHz, so the sleep figure includes the clock gate and
+the leakage of the logic, and the current that the boost leg steers into
+vdd. Its meter reads the channel and the sequencer alone, because the bias
+mirrors of the benches sit on vdd ahead of it. The deck makes two short
+runs: one with sleep held from the start, averaged over ten clock periods,
+and one in which the sequencer reaches ACTIVE with counts of 0 while bench
+switches hold the channel's pins at their ACTIVE levels from the operating
+point, averaged over ten periods after the sequencer takes the pins over.
+Each window prints its figure only when the state is right and its two
+halves agree. The same deck gave 205.6 nA in sleep at 27 C and 1.2 V. What is
+not met or not built is listed in `signoff/pending`, which holds the bank
+alone.
+
+Every bench feeds ib and ibias from PMOS mirrors on the channel's own vdd
+(`benches/rig.inc`), as a bias generator on the chip will, so the pins'
+compliance is part of every row. The rows ibias_pin, tail_margin,
+sink_margin and ib_excursion are the project's own. The ac bench prints the
+voltage of both bias pins at their nominal currents. The saturation bench
+holds bench copies of the OTA's tail XM5, sink XM7 and input device XM1,
+with their drawn sizes, at the terminal voltages of the extraction's
+operating point and reads their saturation voltages (the sink at the low
+peak of a 0.4 Vpp swing). The wake bench prints the largest move of ib from
+its ACTIVE operating point through the wake (design notes 20 and 21).
 
 The rows wake_from_rails and boost_off are the project's own. In the first
 (review finding 1) a bench switch holds the vcm filter at 0 V or at vdd
@@ -348,6 +368,7 @@ targets are listed in the next table.
 | coupling | the drawn coupling from the control lines to in, vp, gen1 and gen2 (`tools/coupling.py`) |
 | mismatch | req on the extraction over 300 fixed-seed samples at ss_cold and ss_hot, outside CI |
 | crossings | the shortest bench of each block at the crossings of the ranges, outside CI |
+| limits | the limits of use of the datasheet (bias pin compliance, supply rejection, overload recovery, wake with a non-quiet input) at every corner into build/limits/summary.txt, outside CI; `make -j4 limits` runs the corners side by side |
 | curves | the plots in doc/plots from the records of ac (four corners), noise, req, req_tune and wake (tt), outside CI (`tools/curves.py`) |
 
 ## 6. Sign-off
