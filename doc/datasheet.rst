@@ -519,7 +519,9 @@ The curves are drawn by ``tools/curves.py`` from the records that the benches
 write next to their logs. ``make curves`` runs each bench with
 ``signoff sim signoff/channel.toml BENCH --corner CORNER --samples 0`` on the
 extraction of the drawn channel, gathers the records in build/curves and
-writes the plots. The plots below come from its run of 2026-12-24. Every run
+writes the plots. The plots and figures below come from its run of
+2026-12-24, before the repairs of design notes 20 and 21, and have not been
+repeated on the repaired channel, whose rows are in section 4. Every run
 was at tt, except the transimpedance, which ran at all four corners.
 
 5.1 Transimpedance
@@ -528,8 +530,8 @@ was at tt, except the transimpedance, which ran at all four corners.
 The transimpedance from the probe source through 1 pF follows the ideal
 1/(2 pi f 500 fF) over the band. At the slow and fast corners the curves
 shift by the +-10 % of the cap_cmim corners, which moves Cf. The largest
-deviation over 100 kHz to 10 MHz is 0.11 dB at tt and 0.94 dB at ss_hot
-(section 4).
+deviation over 100 kHz to 10 MHz was 0.11 dB at tt and 0.94 dB at ss_hot
+in that run (0.13 and 0.97 dB on the repaired channel, section 4).
 
 .. image:: plots/transimpedance.png
    :alt: Transimpedance against frequency at tt, ss_cold, ss_hot and ff_hot
@@ -673,7 +675,7 @@ line. The checks of the drawn macro are given in the following table.
    * - LVS, the same run
      - every leaf and channel match
    * - wiring capacitance of the extraction of channel
-     - 1406 fF
+     - 1411 fF
    * - largest drawn coupling from a control line to in, vp, gen1 or gen2
        (``make coupling``)
      - 0.057 fF, reset to in
@@ -684,7 +686,9 @@ line. The checks of the drawn macro are given in the following table.
 7. Crossings of the ranges
 ==========================
 
-``make crossings`` runs the shortest bench of each block outside CI at
+The run below was made before the repair of the OTA tail, the ibias pin and
+the boost leg (design notes 20 and 21) and has not been repeated on the
+repaired channel. ``make crossings`` runs the shortest bench of each block outside CI at
 corners where the ranges cross: the passives at wcs and bcs against tt, ss at
 1.08 V and 0 C with bcs passives, ff at 1.32 V and 70 C with wcs passives,
 and the corners of section 4 at the other end of the supply or temperature
@@ -1008,7 +1012,7 @@ silicon. The simulations leave out the following.
   (section 4), and ``make crossings`` adds the crossings of section 7. The
   mismatch rows take 30 fixed-seed samples for Req and 10 for the wake-up at
   ss_cold and ss_hot each. ``make mismatch`` took 300 samples of Req at each
-  of the two corners (least 226.2 MOhm, greatest 423.7 MOhm), outside CI.
+  of the two corners before the repairs of design notes 20 and 21 (least 226.2 MOhm, greatest 423.7 MOhm), outside CI.
 - The curves of section 5 other than the transimpedance are at tt only. Req
   against I_B is measured about zero input current only.
 - The wake and function benches run the sequencer's RTL in ngspice's d_cosim,

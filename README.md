@@ -191,27 +191,27 @@ parameter file that the model reads. `tools/model_bench.py` then runs the
 model with `benches/model/agree_tb.sv` (transimpedance at 1 MHz, the model's
 own Req), with `benches/model/leak_tb.sv` (2 nA of either sign and 0.4 Vpp
 at 1 MHz, THD by `tools/thd.py`), or with the sequencer bench. The parameters
-found at each corner are given in the following table (`signoff sim` of the
-model bench at each corner, on the extraction).
+found at each corner are given in the following table (the model bench of
+the clean-clone CI run of 2026-12-25, commit a797195, on the extraction).
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Cf (fF) | 503.3 | 553.0 | 553.1 | 453.7 |
-| input capacitance (fF) | 201.8 | 140.1 | 180.9 | 204.0 |
-| OTA gain-bandwidth (MHz) | 135.8 | 116.9 | 103.9 | 144.4 |
+| Cf (fF) | 503.5 | 553.5 | 553.4 | 453.9 |
+| input capacitance (fF) | 168.5 | 73.5 | 144.0 | 169.5 |
+| OTA gain-bandwidth (MHz) | 117.3 | 105.4 | 87.6 | 126.1 |
 | N | 3.973 | 3.968 | 3.966 | 3.974 |
 | R1 (kOhm) | 59.8 | 65.4 | 66.2 | 54.2 |
-| reset switch (kOhm) | 4.35 | 40.2 | 16.3 | 1.55 |
-| vcm filter, active / bypassed | 5.36 us / 296 ns | 6.44 us / 615 ns | 6.52 us / 436 ns | 4.39 us / 230 ns |
-| k_boost, Req ratio with boost | 12.46 | 12.42 | 12.67 | 10.54 |
-| transistors' Req (MOhm) | 308.9 | 287.5 | 353.2 | 290.5 |
-| model's Req (MOhm) | 308.8 | 287.4 | 353.1 | 290.5 |
-| transistors' transimpedance at 1 MHz (kOhm) | 314.35 | 286.27 | 285.81 | 348.70 |
-| model's transimpedance at 1 MHz (kOhm) | 314.62 | 286.52 | 286.04 | 349.02 |
-| agree_db | 0.0075 | 0.0076 | 0.0071 | 0.0078 |
+| reset switch (kOhm) | 4.34 | 40.3 | 16.3 | 1.54 |
+| vcm filter, active / bypassed | 5.39 us / 297 ns | 6.47 us / 618 ns | 6.55 us / 437 ns | 4.43 us / 232 ns |
+| k_boost, Req ratio with boost | 12.42 | 12.41 | 12.61 | 10.49 |
+| transistors' Req (MOhm) | 308.7 | 285.5 | 350.7 | 288.0 |
+| model's Req (MOhm) | 308.6 | 285.4 | 350.6 | 287.9 |
+| transistors' transimpedance at 1 MHz (kOhm) | 313.51 | 285.52 | 284.79 | 347.70 |
+| model's transimpedance at 1 MHz (kOhm) | 313.87 | 285.77 | 285.10 | 348.13 |
+| agree_db | 0.0100 | 0.0077 | 0.0092 | 0.0107 |
 
 The boost leg adds 15 x I_B to each generator, but the pseudo-resistor's
-current grows by 10.5 to 12.7 only, because the replicas leave weak inversion
+current grows by 10.5 to 12.6 only, because the replicas leave weak inversion
 at 32 nA. The model uses the measured ratio. The I-V curve is taken where the
 loop holds in at vcm near zero current, and with in off vcm beyond the point
 where out meets a rail, so the model is faithful inside the output range.
@@ -244,6 +244,10 @@ ss_hot runs a sweep point did not converge from its neighbour within the
 iteration limit and ngspice solved it again from scratch, by source stepping
 in five and by its transient fallback in one (sample 67). That sample gave
 the same Req, 342.55 MOhm, when rerun alone with a higher iteration limit.
+
+The runs of this section and the next were made on 2026-12-24, before the
+repair of the OTA tail, the ibias pin and the boost leg (design notes 20
+and 21), and have not been repeated on the repaired channel.
 
 ### Crossings of the ranges
 
@@ -299,7 +303,7 @@ the lower left corner of the macro).
 | ota | 12, 14 | 102 x 36 | ABBA input pair with dummies, interdigitated mirror load, tail and sink from 2 um by 1 um fingers like the bias diode, Cc in four units along the south edge |
 | feedback | 12, 56 | 77 x 48 | Cf in the south-west corner with in on its top plate; M1 the centre finger of twelve MP1 fingers in one vp well; M2 in a small well of its own between two wells of six MP2 fingers; dummies at the row ends; R1 to R3 from sixteen 10 kOhm units in one interdigitated row with a dummy at each end |
 | bias_mirror | 95, 57 | 62 x 8.5 | ib diode and both generator sinks in one row of thick-oxide devices with dummies |
-| boost_leg | 95, 68 | 62 x 15 | the two 15 x mirrors side by side with their steering switches |
+| boost_leg | 95, 68 | 62 x 15 | the two 15 x mirrors side by side with their thin-oxide cascodes and steering switches |
 | common_mode | 22.8, 112 | 69 x 88.5 | RA and RB interdigitated from ten units with dummies, filter resistor from 24 units, 5 pF filter capacitor in four units above the resistors |
 | control cells | 158, 92 | 10.1 x 3.8 | the six kit cells in one row, each output rising to a Metal4 spine line |
 
@@ -323,7 +327,7 @@ project's own `make rules` and `make coupling`, which CI runs.
 |---|---|
 | DRC, the kit's KLayout deck | no violation in any leaf or in channel |
 | LVS | every leaf and channel match (channel with its six standard cells) |
-| wiring capacitance of the extraction | 1406 fF in channel |
+| wiring capacitance of the extraction | 1411 fF in channel |
 | LEF abstract of channel (Magic) | 180 by 213 um, 9 pins, all metal under a PIN or OBS; vdd USE POWER and vss USE GROUND (INOUT), in INOUT and out OUTPUT (ANALOG), ib and ibias INPUT (ANALOG), pd, reset and boost INPUT (SIGNAL) |
 | tz_band on the extraction of channel alone | 0.94 dB at ss_hot, at most 3 dB |
 | largest distance from an N+ area outside a well to a substrate tie (LU.b) | 8.91 um, at most 20 um |
@@ -339,7 +343,7 @@ of channel. Every pair not listed is under 0.001 fF.
 |---|---|---|---|---|
 | rs_i (reset) | 0.057 fF | 0.050 fF | | 0.004 fF |
 | rs_b (reset_b) | 0.057 fF | 0.050 fF | | 0.002 fF |
-| bs_i (boost) | | | 0.051 fF | 0.011 fF |
+| bs_i (boost) | | | 0.030 fF | 0.011 fF |
 
 Magic's SG13G2 extraction leaves the well capacitance out, so the junctions
 of the wells on in and vp are not in the simulated netlist, and wire
