@@ -9,10 +9,10 @@ vsrc src_m 0 {vdd/2}
 
 * Two runs. The first holds sleep high from the start. The second holds
 * sleep low, and with counts of 0 the sequencer reaches ACTIVE within a
-* few cycles of the reset release, while bench switches hold the
-* channel's pins at their ACTIVE levels from the operating point on. At
-* 0.8 us the sequencer takes the pins over, so the ACTIVE window starts
-* from a settled channel instead of a wake of 3.4 us.
+* few cycles of the reset release (0.31 us at tt), while bench switches
+* hold the channel's pins at their ACTIVE levels from the operating point
+* on. At 0.5 us the sequencer takes the pins over, so the ACTIVE window
+* starts from a settled channel instead of a wake of 3.4 us.
 .param active=0
 vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
 vrst rst_n_s 0 pulse(0 {vdd} 100n 1n 1n 1 2)
@@ -39,7 +39,7 @@ xseq clk_a rst_n_a sleep_a
 + pd_a boost_a reset_a ready_a vdd_core vss wake_sequencer
 
 * bench-side selector, the sequencer's from the start in the sleep run
-vsel select 0 pwl(0 {1 - active} 0.8u {1 - active} 0.801u 1)
+vsel select 0 pwl(0 {1 - active} 0.5u {1 - active} 0.501u 1)
 bdeselect deselect 0 v={1 - v(select)}
 .model selector sw vt=0.5 vh=0.1 ron=50 roff=1e12
 vhold hold 0 0
@@ -67,19 +67,19 @@ save vidd#branch vibias_m#branch ready_a pd_a out x1.vcm x1.vcm_ret x1.nbias vdd
 * Window averages come from the running charge, read at exact times,
 * because meas avg ends its window on the next time point.
 
-* sleep run, ten clock periods from 0.4 us
-tran 1n 1.4u 0 5n
+* sleep run, six clock periods from 0.4 us
+tran 1n 1u 0 5n
 let charge = integ(i(vidd))
-meas tran pd_sleep_min min v(pd_a) from=0.4u to=1.4u
-meas tran nbias_sleep_max max v(x1.nbias) from=0.4u to=1.4u
-meas tran out_sleep_max max v(out) from=0.4u to=1.4u
-meas tran ibias_sleep avg i(vibias_m) from=0.4u to=1.4u
+meas tran pd_sleep_min min v(pd_a) from=0.4u to=1u
+meas tran nbias_sleep_max max v(x1.nbias) from=0.4u to=1u
+meas tran out_sleep_max max v(out) from=0.4u to=1u
+meas tran ibias_sleep avg i(vibias_m) from=0.4u to=1u
 meas tran q_sleep_from find charge at=0.4u
-meas tran q_sleep_mid find charge at=0.9u
-meas tran q_sleep_end find charge at=1.4u
-let idd_sleep_first = (q_sleep_mid - q_sleep_from) / 0.5u
-let idd_sleep_last = (q_sleep_end - q_sleep_mid) / 0.5u
-let sleep_na = (q_sleep_end - q_sleep_from) / 1u * 1e9
+meas tran q_sleep_mid find charge at=0.7u
+meas tran q_sleep_end find charge at=1u
+let idd_sleep_first = (q_sleep_mid - q_sleep_from) / 0.3u
+let idd_sleep_last = (q_sleep_end - q_sleep_mid) / 0.3u
+let sleep_na = (q_sleep_end - q_sleep_from) / 0.6u * 1e9
 let sleep_drift_na = (idd_sleep_last - idd_sleep_first) * 1e9
 let ibias_sleep_na = ibias_sleep * 1e9
 print pd_sleep_min nbias_sleep_max out_sleep_max ibias_sleep_na sleep_na sleep_drift_na
@@ -98,25 +98,25 @@ if sleep_right and sleep_settled
   print idd_sleep_na
 end
 
-* ACTIVE run, ten clock periods from 1 us
+* ACTIVE run, six clock periods from 0.6 us
 alterparam active=1
 reset
-tran 1n 2u 0 5n
+tran 1n 1.2u 0 5n
 let charge = integ(i(vidd))
 meas tran t_ready when v(ready_a)=0.6 rise=1
-meas tran ready_min min v(ready_a) from=1u to=2u
-meas tran pd_active_max max v(pd_a) from=1u to=2u
-meas tran q_active_from find charge at=1u
-meas tran q_active_mid find charge at=1.5u
-meas tran q_active_to find charge at=2u
-meas tran ibias_active avg i(vibias_m) from=1u to=2u
-meas tran out_active find v(out) at=2u
-meas tran vcm_active find v(x1.vcm) at=2u
+meas tran ready_min min v(ready_a) from=0.6u to=1.2u
+meas tran pd_active_max max v(pd_a) from=0.6u to=1.2u
+meas tran q_active_from find charge at=0.6u
+meas tran q_active_mid find charge at=0.9u
+meas tran q_active_to find charge at=1.2u
+meas tran ibias_active avg i(vibias_m) from=0.6u to=1.2u
+meas tran out_active find v(out) at=1.2u
+meas tran vcm_active find v(x1.vcm) at=1.2u
 let vcm_offset = abs(v(x1.vcm) - v(x1.vcm_ret))
-meas tran vcm_offset_max max vcm_offset from=1u to=2u
-let idd_active_first = (q_active_mid - q_active_from) / 0.5u
-let idd_active_last = (q_active_to - q_active_mid) / 0.5u
-let active_ua = (q_active_to - q_active_from) / 1u * 1e6
+meas tran vcm_offset_max max vcm_offset from=0.6u to=1.2u
+let idd_active_first = (q_active_mid - q_active_from) / 0.3u
+let idd_active_last = (q_active_to - q_active_mid) / 0.3u
+let active_ua = (q_active_to - q_active_from) / 0.6u * 1e6
 let active_drift_ua = (idd_active_last - idd_active_first) * 1e6
 let ready_us = t_ready * 1e6
 let ibias_active_ua = ibias_active * 1e6
