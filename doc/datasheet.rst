@@ -235,7 +235,7 @@ made each. The supply bench runs the routed netlist of the sequencer from the
 flow, built from the kit's standard-cell SPICE, on the channel's own vdd,
 with clk at 10 MHz, so the power-down current includes the clock gate, the
 leakage of the logic and the current that the boost leg steers into vdd. It
-is 205.6 nA at 27 C and 1.2 V and 353 nA at 70 C and 1.32 V (run A). Every
+is 205.1 nA at 27 C and 1.2 V and 353 nA at 70 C and 1.32 V (run A). Every
 bench feeds ib and ibias from PMOS mirrors on the channel's vdd, which the
 supply meter leaves out.
 
@@ -509,7 +509,7 @@ The runs named in the last column are listed in the following table.
    * - Run
      - Command and netlist
    * - A
-     - signoff run signoff/channel.toml in .ci/run on a clean clone, commit a797195, 2026-12-25: every bench on the extraction of channel (stability with extracted leaves, supply with the routed sequencer from the kit's standard-cell SPICE), the model benches with parameters from the extraction, the sequencer flow
+     - signoff run signoff/channel.toml in .ci/run on a clean clone, commit deea90d, 2026-12-25: every bench on the extraction of channel (stability with extracted leaves, supply with the routed sequencer from the kit's standard-cell SPICE), the model benches with parameters from the extraction, the sequencer flow
 .. electrical-table-end
 
 5. Main curves

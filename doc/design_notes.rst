@@ -348,12 +348,16 @@ before the ACTIVE window is right. A settle count of 12 left vcm 8 mV short
 of vcm_ret and the active current still creeping by 2.6 uA. With that deck
 and the wake benches at half their time, .ci/run on a clean clone took
 17.3 minutes on 8 cores and 84.6 minutes of user time, over the 60 minutes
-allowed. The supply deck now makes two runs of 1.4 and 2 us. In the second,
+allowed. The supply deck now makes two runs of 1.0 and 1.2 us. In the second,
 bench switches hold the channel's pins at their ACTIVE levels from the
 operating point while the sequencer reaches ACTIVE with counts of 0, so
 the ACTIVE window starts settled (556.4 uA at tt against 556.3 uA from the
-long wake, supply bench on the extraction). The clock of the wake benches
+long wake, supply bench on the extraction), and each window averages six
+clock periods. The clock of the wake benches
 runs for 110 periods around the wake alone, and the req sweep takes 91
 points instead of 181, with the same Req at tt to 0.01 MOhm. The run of the
-supply bench fell from 477 to 173 s and that of the wake bench from 78 to
-23 s at tt.
+supply bench at tt (two points side by side) fell from 477 to 121 s and
+that of the wake bench from 78 to 23 s. The req sweep gained little,
+because the start of each ngspice run dominates it. A clean-clone CI run
+with the two-run deck still took 61.1 minutes of user time, and the
+shorter windows followed.

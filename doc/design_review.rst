@@ -266,8 +266,8 @@ concern the channel itself and are repaired in it.
      - CI over its time limit
      - The supply decks measure in windows of a few microseconds (counts of
        0 reach ACTIVE, SLEEP held from the start gives the sleep window).
-       The channel's supply bench makes a sleep run of 1.4 us and an
-       ACTIVE run of 2 us from a held operating point (design note 22).
+       The channel's supply bench makes a sleep run of 1.0 us and an
+       ACTIVE run of 1.2 us from a held operating point (design note 22).
        The wake benches start the clock 1 us before sleep falls and the
        wake and function benches take coarser step limits, which halves
        their time (wake at tt from 78 to 40 s). The bank's transients run

@@ -83,7 +83,7 @@ its least, typical and greatest value over the corners, the main curves, the
 layout and the limits of the data. The worst values are given in the
 following table. Every figure in it was made by the `signoff run
 signoff/channel.toml` of `.ci/run` on a clean clone on 2026-12-25 (commit
-a797195), on the extraction of
+deea90d), on the extraction of
 the whole drawn channel (Magic, capacitance only, flat with every wire
 between the leaves), except where the table names another run. The standard
 cells are simulated from the kit's SPICE netlists. The stability deck opens
@@ -140,12 +140,12 @@ with clk running at 10 MHz, so the sleep figure includes the clock gate and
 the leakage of the logic, and the current that the boost leg steers into
 vdd. Its meter reads the channel and the sequencer alone, because the bias
 mirrors of the benches sit on vdd ahead of it. The deck makes two short
-runs: one with sleep held from the start, averaged over ten clock periods,
+runs: one with sleep held from the start, averaged over six clock periods,
 and one in which the sequencer reaches ACTIVE with counts of 0 while bench
 switches hold the channel's pins at their ACTIVE levels from the operating
-point, averaged over ten periods after the sequencer takes the pins over.
+point, averaged over six periods after the sequencer takes the pins over.
 Each window prints its figure only when the state is right and its two
-halves agree. The same deck gave 205.6 nA in sleep at 27 C and 1.2 V. What is
+halves agree. The same deck gave 205.1 nA in sleep at 27 C and 1.2 V. What is
 not met or not built is listed in `signoff/pending`, which holds the bank
 alone.
 
@@ -192,7 +192,7 @@ model with `benches/model/agree_tb.sv` (transimpedance at 1 MHz, the model's
 own Req), with `benches/model/leak_tb.sv` (2 nA of either sign and 0.4 Vpp
 at 1 MHz, THD by `tools/thd.py`), or with the sequencer bench. The parameters
 found at each corner are given in the following table (the model bench of
-the clean-clone CI run of 2026-12-25, commit a797195, on the extraction).
+the clean-clone CI run of 2026-12-25, commit deea90d, on the extraction).
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -387,6 +387,12 @@ listed in the following table.
 |---|---|---|---|
 | signoff/channel.toml | models | every row of `signoff/channel.limits.toml` at every corner and mismatch sample, on the extraction of channel, with the model, model_leak, sequencer and sequencer_flow command benches; the replica-width, divider and early-reset faults | SIGNOFF PASS |
 | signoff/channel_layout.toml | analog | DRC, LVS, extraction and LEF of every drawn cell, tz_band on channel alone (`signoff/channel_layout.limits.toml`); the well-join fault | SIGNOFF PASS |
+
+A whole `.ci/run` on a clean clone (commit deea90d, HOME pointing at an
+empty folder) ended SIGNOFF PASS on both configurations on 2026-12-25. It
+took 10.9 minutes on 8 cores and 58.7 minutes of CPU time (the user time of
+`time bash .ci/run`, 3520 s). CI may run on 2 cores, and stops a run after
+120 minutes.
 
 The planted faults are patches in `tests/faults/`. The replica-width fault
 draws replica XMP1 as one finger in the layout and the schematic together,
