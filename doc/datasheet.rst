@@ -740,7 +740,11 @@ The figures of this section carry no limit. They come from the benches of
 ``benches/limits.toml``, which ``make -j4 limits`` runs outside CI on the
 flat extraction of the drawn channel at each corner, and which write a
 table of every figure to build/limits/summary.txt. The figures below are
-from the run of 2026-12-25 on the design of this datasheet.
+from its run of 2026-12-25 at commit fbcadd6, which holds the circuit and
+layout of this datasheet. The wake benches' clock was cut to 110 periods
+around the wake (commit a797195) while that run was under way, so its later
+wake runs had the shorter clock. The channel has no clock pin, and the two
+clocks gave the same wake figures at tt to 0.001 mV.
 
 8.1 Compliance of the bias pins
 -------------------------------
