@@ -743,8 +743,8 @@ table of every figure to build/limits/summary.txt. The figures below are
 from its run of 2026-12-25 at commit fbcadd6, which holds the circuit and
 layout of this datasheet. The wake benches' clock was cut to 110 periods
 around the wake (commit a797195) while that run was under way, so its later
-wake runs had the shorter clock. The channel has no clock pin, and the two
-clocks gave the same wake figures at tt to 0.001 mV.
+wake runs had the shorter clock. The channel has no clock pin, and the
+sequencer holds ACTIVE once the clock stops.
 
 8.1 Compliance of the bias pins
 -------------------------------
