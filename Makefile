@@ -22,12 +22,15 @@ endif
 SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 COSIM      := build/rtl/wake_sequencer_cosim.vvp
+BANK_COSIM := build/rtl/bank_sequencer_cosim.vvp
 LAYOUTS    := $(CELLS:%=build/layout/%.gds) build/layout/channel.gds
 
 FLOW_NETLIST := build/flow/results/ihp-sg13g2/wake_sequencer/base/6_final.v
 SEQUENCER_GL := build/flow/wake_sequencer_gl.spice
+BANK_NETLIST := build/flow/results/ihp-sg13g2/bank_sequencer/base/6_final.v
+BANK_GL      := build/flow/bank_sequencer_gl.spice
 
-.PHONY: all schematics netlist rtl layout flow rules coupling function test pytest signoff crossings mismatch curves limits clean
+.PHONY: all schematics netlist rtl layout flow wake_flow bank_flow rules coupling function test pytest signoff crossings mismatch curves limits clean
 .SECONDARY: $(SCHEMATICS) $(CELLS:%=cells/%.sym)
 
 all: function
@@ -73,25 +76,44 @@ coupling: netlist build/layout/channel.gds | $(PYENV)
 	$(SIGNOFF) extract signoff/channel_layout.toml channel
 	$(PYTHON) tools/coupling.py build/extracted/channel.spice
 
-# sequencer image for d_cosim
-rtl: $(COSIM)
+# sequencer images for d_cosim; the old image goes first, since the filter
+# on the compiler's messages hides its exit status
+rtl: $(COSIM) $(BANK_COSIM)
 
 $(COSIM): rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv
 	@mkdir -p $(@D)
+	@rm -f $@
 	iverilog -g2012 -s wake_sequencer_cosim -o $@ $^ \
 	  $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2>&1 | { grep -v 'sorry: ifnone' || true; }
 	@test -s $@
 
-# sequencer through the stock OpenROAD flow and its routed figures,
-# final netlist in build/flow/results
-flow: | $(PYENV)
+$(BANK_COSIM): rtl/bank_sequencer_cosim.sv rtl/bank_sequencer.sv rtl/wake_sequencer.sv
+	@mkdir -p $(@D)
+	@rm -f $@
+	iverilog -g2012 -s bank_sequencer_cosim -o $@ $^ \
+	  $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2>&1 | { grep -v 'sorry: ifnone' || true; }
+	@test -s $@
+
+# both sequencers through the stock OpenROAD flow and their routed
+# figures, final netlists in build/flow/results/ihp-sg13g2/DESIGN
+flow: wake_flow bank_flow
+
+wake_flow: | $(PYENV)
 	$(PYTHON) tools/sequencer_flow.py
 
-# gate-level sequencer of the flow for the supply bench
-$(FLOW_NETLIST): flow
+bank_flow: | $(PYENV)
+	$(PYTHON) tools/sequencer_flow.py bank_sequencer
+
+# gate-level sequencers of the flow for the supply benches
+$(FLOW_NETLIST): wake_flow
 
 $(SEQUENCER_GL): $(FLOW_NETLIST) tools/gate_spice.py | $(PYENV)
 	$(PYTHON) tools/gate_spice.py $< -o $@
+
+$(BANK_NETLIST): bank_flow
+
+$(BANK_GL): $(BANK_NETLIST) tools/gate_spice.py | $(PYENV)
+	$(PYTHON) tools/gate_spice.py --module bank_sequencer $< -o $@
 
 # whole channel at typical, transimpedance at 1 MHz
 function: netlist rtl layout | $(PYENV)
@@ -103,7 +125,7 @@ test: pytest rules coupling signoff
 pytest: netlist rtl | $(PYENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl layout flow $(SEQUENCER_GL) | $(PYENV)
+signoff: netlist rtl layout flow $(SEQUENCER_GL) $(BANK_GL) | $(PYENV)
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config; \

@@ -148,3 +148,39 @@ def test_inconsistent_netlist_fails(tmp_path, edit):
     netlist = tmp_path / "edited.v"
     netlist.write_text(text.replace(edit[0], edit[1], 1))
     assert gate_spice.main([str(netlist), "-o", str(tmp_path / "out.spice"), "--cells", str(kit_cells())]) == 1
+
+
+# ---------------------------------------------------------------
+# Bank sequencer
+# ---------------------------------------------------------------
+
+BANK_PORTS = ("clk rst_n sleep ib_code_3 ib_code_2 ib_code_1 ib_code_0 bias_exp_3 bias_exp_2 bias_exp_1 "
+              "bias_exp_0 boost_cycles_5 boost_cycles_4 boost_cycles_3 boost_cycles_2 boost_cycles_1 "
+              "boost_cycles_0 settle_cycles_5 settle_cycles_4 settle_cycles_3 settle_cycles_2 settle_cycles_1 "
+              "settle_cycles_0 code_3 code_2 code_1 code_0 pd boost reset ready vdd vss")
+
+
+def test_bank_ports_and_cells(tmp_path):
+    code, lines = convert(tmp_path, "gate_bank_cells.v", "--module", "bank_sequencer")
+    assert code == 0
+    assert any("ib_code[3:0] bias_exp[3:0]" in line and "code[3:0] pd" in line for line in lines[:4])
+    assert body(lines) == [
+        f".subckt bank_sequencer {BANK_PORTS}",
+        "Vcode_2 code_2 bias_exp_0 0",
+        "Vcode_1 code_1 vss 0",
+        "Vcode_0 code_0 vdd 0",
+        "Vboost boost vss 0",
+        "Vreset reset pd 0",
+        "Vready ready sleep 0",
+        "Xu_differ n1 ib_code_3 code_3 vdd vss sg13g2_xor2_1",
+        "Xcode_reg_3_ code_3 clk ib_code_3 rst_n vdd vss sg13g2_dfrbpq_1",
+        "Xu_inv pd n1 vdd vss sg13g2_inv_1",
+        ".ends",
+    ]
+
+
+@pytest.mark.parametrize("case, module", [("gate_bank_cells.v", "wake_sequencer"),
+                                          ("gate_two_cells.v", "bank_sequencer")])
+def test_module_other_than_asked_fails(tmp_path, case, module):
+    code, _ = convert(tmp_path, case, "--module", module)
+    assert code == 1

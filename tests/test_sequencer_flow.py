@@ -159,10 +159,12 @@ def test_antenna_without_count():
         flow.antenna_violations(["[INFO ANT-0001] Found 3 pin violations."])
 
 
-def test_missing_results(tmp_path, monkeypatch):
-    monkeypatch.setattr(flow, "RESULTS", tmp_path)
+@pytest.mark.parametrize("name", sorted(flow.DESIGNS))
+def test_missing_results(tmp_path, name):
+    design = flow.Design(name, [], "constraint.sdc")
+    design.results = tmp_path
     with pytest.raises(flow.FlowError, match="6_final"):
-        flow.judge(tmp_path, tmp_path)
+        flow.judge(design, tmp_path, tmp_path)
 
 
 def test_script_fails_without_flow():
@@ -176,3 +178,48 @@ def test_script_fails_without_flow():
 def test_missing_report(tmp_path):
     with pytest.raises(flow.FlowError, match="missing report"):
         flow.read_report(tmp_path / "5_2_route.json")
+
+
+# designs
+
+def test_config_names_the_same_sources(tmp_path):
+    for name, design in flow.DESIGNS.items():
+        result = subprocess.run(
+            ["make", "-s", "-f", str(flow.FLOW_CONFIG), f"SEQUENCER_DESIGN={name}",
+             "--eval", "show: ; @echo '$(DESIGN_NAME);$(VERILOG_FILES);$(SDC_FILE)'", "show"],
+            cwd=tmp_path, capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+        shown = [part.split() for part in result.stdout.split(";")]
+        assert shown == [[name], [str(path) for path in design.rtl], [str(design.sdc)]]
+
+
+def test_config_refuses_another_design(tmp_path):
+    result = subprocess.run(["make", "-s", "-f", str(flow.FLOW_CONFIG), "SEQUENCER_DESIGN=spare_sequencer",
+                             "--eval", "show: ; @echo $(DESIGN_NAME)", "show"],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "not a sequencer" in result.stderr
+
+
+def test_designs_keep_apart():
+    wake, bank = flow.DESIGNS["wake_sequencer"], flow.DESIGNS["bank_sequencer"]
+    assert wake.results == flow.WORK / "results" / "ihp-sg13g2" / "wake_sequencer" / "base"
+    assert not set(wake.folders) & set(bank.folders)
+    assert wake.stamp != bank.stamp and wake.log != bank.log
+    for folder in wake.folders + bank.folders:
+        assert folder.parent.name in ("wake_sequencer", "bank_sequencer")
+
+
+def test_script_refuses_an_unknown_design():
+    result = subprocess.run([sys.executable, str(SCRIPT), "spare_sequencer"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "slack" not in result.stdout
+
+
+def test_script_fails_without_flow_for_the_bank():
+    environment = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
+    result = subprocess.run([sys.executable, str(SCRIPT), "bank_sequencer"], env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "FLOW_HOME" in result.stderr
+    assert "slack" not in result.stdout

@@ -4,6 +4,9 @@
 # ---------------------------------------------------------------
 # The subcircuit wake_sequencer has the ports, in this order:
 #   clk rst_n sleep boost_cycles[5:0] settle_cycles[5:0] pd boost reset ready vdd vss
+# and the subcircuit bank_sequencer (--module bank_sequencer) the ports
+#   clk rst_n sleep ib_code[3:0] bias_exp[3:0] boost_cycles[5:0] settle_cycles[5:0]
+#   code[3:0] pd boost reset ready vdd vss
 # with bus bits MSB first, written as boost_cycles_5 ... boost_cycles_0.
 import argparse
 import os
@@ -23,6 +26,9 @@ PORTS = [
     ("reset", "output", None),
     ("ready", "output", None),
 ]
+BANK_PORTS = PORTS[:3] + [("ib_code", "input", (3, 0)), ("bias_exp", "input", (3, 0))] + PORTS[3:5] \
+    + [("code", "output", (3, 0))] + PORTS[5:]
+DESIGNS = {MODULE: PORTS, "bank_sequencer": BANK_PORTS}
 RAILS = {"vdd": "1'b1", "vss": "1'b0"}
 CONSTANTS = set(RAILS.values())
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -33,10 +39,10 @@ class GateSpiceError(Exception):
     pass
 
 
-def port_bits():
+def port_bits(module=MODULE):
     """Port bit keys and their node names in subcircuit order."""
     bits = []
-    for name, _, width in PORTS:
+    for name, _, width in DESIGNS[module]:
         if width is None:
             bits.append((name, name))
         else:
@@ -182,10 +188,11 @@ class Netlist:
 
 
 class Parser:
-    def __init__(self, text, path):
+    def __init__(self, text, path, module=MODULE):
         self.items = tokens(text, path)
         self.position = 0
         self.netlist = Netlist(path)
+        self.expected = module
 
     def peek(self):
         return self.items[self.position] if self.position < len(self.items) else None
@@ -243,8 +250,8 @@ class Parser:
         netlist = self.netlist
         self.take("name", "module")
         netlist.module = self.take("name").text
-        if netlist.module != MODULE:
-            raise netlist.error(self.items[self.position - 1], f"module {netlist.module}, expected {MODULE}")
+        if netlist.module != self.expected:
+            raise netlist.error(self.items[self.position - 1], f"module {netlist.module}, expected {self.expected}")
         self.take("mark", "(")
         while not self.at(")"):
             token = self.take("name")
@@ -342,8 +349,8 @@ class Parser:
         netlist.instances.append((cell, name, pins))
 
 
-def read_netlist(path):
-    return Parser(Path(path).read_text(), path).parse()
+def read_netlist(path, module=MODULE):
+    return Parser(Path(path).read_text(), path, module).parse()
 
 
 # ---------------------------------------------------------------
@@ -367,7 +374,8 @@ class Nets:
 
 def check_ports(netlist):
     """Node name to port bit key, and the netlist's own supply ports, after checking the port set."""
-    directions = {name: direction for name, direction, _ in PORTS}
+    module = netlist.module
+    directions = {name: direction for name, direction, _ in DESIGNS[module]}
     stray = sorted(set(netlist.directions) - set(netlist.header))
     if stray:
         raise GateSpiceError(f"{netlist.path}: {' '.join(stray)} declared with a direction but not in the header")
@@ -384,12 +392,12 @@ def check_ports(netlist):
         split = re.fullmatch(r"(.+)\[(\d+)\]", port)
         stem = split[1] if split and netlist.ranges[port] is None else port
         if stem not in directions:
-            raise GateSpiceError(f"{netlist.path}: port {port} is not a port of {MODULE}")
+            raise GateSpiceError(f"{netlist.path}: port {port} is not a port of {module}")
         if direction != directions[stem]:
             raise GateSpiceError(f"{netlist.path}: port {port} is an {direction}, expected {directions[stem]}")
         found.setdefault(stem, []).extend(netlist.bits_of(port, None))
 
-    keys = {node: key for key, node in port_bits() if key not in RAILS}
+    keys = {node: key for key, node in port_bits(module) if key not in RAILS}
     for key in keys.values():
         if key not in found.get(key.split("[")[0], []):
             raise GateSpiceError(f"{netlist.path}: port {key} is missing")
@@ -447,7 +455,7 @@ def convert(netlist, cells, leave_out=()):
         raise GateSpiceError(f"{netlist.path}: vdd and vss are joined")
     names, aliases = node_names(netlist, nets, ports)
 
-    lines = [f".subckt {MODULE} " + " ".join(node for _, node in port_bits())]
+    lines = [f".subckt {netlist.module} " + " ".join(node for _, node in port_bits(netlist.module))]
     for node, target in aliases:
         lines.append(f"V{node} {node} {target} 0")
 
@@ -486,8 +494,9 @@ def convert(netlist, cells, leave_out=()):
     return lines, left_out
 
 
-def header(source, left_out):
-    ports = "clk rst_n sleep boost_cycles[5:0] settle_cycles[5:0] pd boost reset ready vdd vss"
+def header(source, left_out, module=MODULE):
+    ports = " ".join([name if width is None else f"{name}[{width[0]}:{width[1]}]"
+                      for name, _, width in DESIGNS[module]] + list(RAILS))
     lines = [
         f"* Generated by tools/gate_spice.py from {source}. Do not edit.",
         "* Cells from the kit's sg13g2_stdcell.spice, which the deck must provide.",
@@ -499,8 +508,10 @@ def header(source, left_out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="gate-level Verilog of wake_sequencer to a SPICE subcircuit")
+    parser = argparse.ArgumentParser(description="gate-level Verilog of a sequencer to a SPICE subcircuit")
     parser.add_argument("netlist")
+    parser.add_argument("--module", default=MODULE, choices=sorted(DESIGNS),
+                        help=f"module of the netlist (default {MODULE})")
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--cells", help="SPICE library of the kit's cells (default: from $PDK_ROOT)")
     parser.add_argument("--leave-out", nargs="+", default=[], metavar="CELL",
@@ -513,14 +524,14 @@ def main(argv=None):
                 raise GateSpiceError("PDK_ROOT is not set and --cells is not given")
             args.cells = os.path.join(os.environ["PDK_ROOT"], KIT_CELLS)
         cells = read_cells(args.cells)
-        lines, left_out = convert(read_netlist(args.netlist), cells, args.leave_out)
+        lines, left_out = convert(read_netlist(args.netlist, args.module), cells, args.leave_out)
     except (GateSpiceError, OSError) as error:
         print(f"gate_spice: {error}", file=sys.stderr)
         return 1
 
     output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text("\n".join(header(args.netlist, left_out) + lines) + "\n")
+    output.write_text("\n".join(header(args.netlist, left_out, args.module) + lines) + "\n")
     count = sum(1 for line in lines if line.startswith("X"))
     dropped = "".join(f", {number} {cell} left out" for cell, number in left_out.items())
     print(f"gate_spice: {args.output}, {count} cells{dropped}")

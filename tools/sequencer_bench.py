@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------
-# sequencer_bench.py  sequencer bench around the channel model
+# sequencer_bench.py  Icarus benches of the sequencers
 # ---------------------------------------------------------------
-"""Prints 'failures = N' and 'unknown_outputs = N' of benches/sequencer/sequencer_tb.sv."""
+"""Prints 'failures = N' and 'unknown_outputs = N' of a sequencer bench.
+
+The bench sequencer is benches/sequencer/sequencer_tb.sv, wake_sequencer
+around the channel model. The bench bank_sequencer is
+benches/sequencer/bank_sequencer_tb.sv, which needs no model.
+"""
 
 import argparse
 import os
@@ -18,13 +23,17 @@ RTL = ROOT / "rtl" / "wake_sequencer.sv"
 MODEL = ROOT / "model" / "channel_model.sv"
 TOP = "sequencer_tb"
 
+BANK_BENCH = ROOT / "benches" / "sequencer" / "bank_sequencer_tb.sv"
+BANK_RTL = ROOT / "rtl" / "bank_sequencer.sv"
+BANK_TOP = "bank_sequencer_tb"
+BANK_WORK = ROOT / "build" / "bench" / "bank_sequencer"
+
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 CELL_MODELS = (KIT_VERILOG / "sg13g2_stdcell.v", KIT_VERILOG / "sg13g2_udp.v")
 
 TIMEOUT = 300  # s, the bench itself takes a few
 SHOWN   = 20   # failing checks echoed on the command line
 
-SUMMARY = re.compile(r"sequencer_tb: (\d+) checks in (\d+) cases, (\d+) reset points")
 FIGURES = ("failures", "unknown_outputs")
 
 
@@ -36,13 +45,18 @@ class BenchError(Exception):
 # Output of the bench
 # ---------------------------------------------------------------
 
-def parse(log):
+def summary_pattern(top):
+    return re.compile(re.escape(top) + r": (\d+) checks in (\d+) cases, (\d+) reset points")
+
+
+def parse(log, top=TOP):
     """Figures of one finished run; every summary line must appear exactly once."""
+    summary = summary_pattern(top)
     found = {}
     summaries = []
     for line in log.splitlines():
         line = line.strip()
-        match = SUMMARY.fullmatch(line)
+        match = summary.fullmatch(line)
         if match:
             summaries.append(match)
             continue
@@ -98,33 +112,48 @@ def execute(command, workdir, timeout):
         raise BenchError(f"{Path(command[0]).name} ran past {timeout} s") from error
 
 
+def simulate(top, sources, workdir, plusargs=(), timeout=TIMEOUT):
+    """Compiles the sources with the kit's cell models and runs top; returns the parsed figures and log."""
+    for source in [*sources, *CELL_MODELS]:
+        if not Path(source).is_file():
+            raise BenchError(f"source missing: {source}")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    # A stale image would run in place of a failed compile.
+    image = workdir / f"{top}.vvp"
+    image.unlink(missing_ok=True)
+    compiled = execute([iverilog(), "-g2012", "-s", top, "-o", str(image),
+                        *(str(Path(source).resolve()) for source in sources),
+                        *map(str, CELL_MODELS)], workdir, timeout)
+    if compiled.returncode != 0 or not image.is_file():
+        raise BenchError("compile failed:\n" + compiled.stdout + compiled.stderr)
+
+    simulated = execute([tool("vvp"), "-n", str(image), *plusargs], workdir, timeout)
+    log = simulated.stdout + simulated.stderr
+    (workdir / f"{top}.log").write_text(log)
+    if simulated.returncode != 0 or "FATAL" in log:
+        raise BenchError(f"simulation stopped (exit {simulated.returncode}):\n" + log[-3000:])
+
+    result = parse(simulated.stdout, top)
+    result["log"] = log
+    return result
+
+
 def run(params_path, workdir, rtl=RTL, bench=BENCH, timeout=TIMEOUT):
-    """Compiles and runs the bench; returns failures, unknown_outputs, checks, cases, reset_points and log."""
+    """Runs sequencer_tb; returns failures, unknown_outputs, checks, cases, reset_points and log."""
     params = Path(params_path).resolve()
     if not params.is_file():
         raise BenchError(f"parameter file {params} not found")
     for model in CELL_MODELS:
         if not model.is_file():
             raise BenchError(f"kit cell model missing: {model}")
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
+    return simulate(TOP, [bench, rtl, MODEL], workdir, [f"+channel_params={params}"], timeout)
 
-    image = workdir / f"{TOP}.vvp"
-    compiled = execute([iverilog(), "-g2012", "-s", TOP, "-o", str(image),
-                        str(Path(bench).resolve()), str(Path(rtl).resolve()), str(MODEL),
-                        *map(str, CELL_MODELS)], workdir, timeout)
-    if compiled.returncode != 0 or not image.is_file():
-        raise BenchError("compile failed:\n" + compiled.stdout + compiled.stderr)
 
-    simulated = execute([tool("vvp"), "-n", str(image), f"+channel_params={params}"], workdir, timeout)
-    log = simulated.stdout + simulated.stderr
-    (workdir / f"{TOP}.log").write_text(log)
-    if simulated.returncode != 0 or "FATAL" in log:
-        raise BenchError(f"simulation stopped (exit {simulated.returncode}):\n" + log[-3000:])
-
-    result = parse(simulated.stdout)
-    result["log"] = log
-    return result
+def run_bank(workdir, rtl=BANK_RTL, wake_rtl=RTL, bench=BANK_BENCH, timeout=TIMEOUT):
+    """Runs bank_sequencer_tb; returns the same figures as run()."""
+    return simulate(BANK_TOP, [bench, rtl, wake_rtl], workdir, (), timeout)
 
 
 # ---------------------------------------------------------------
@@ -132,14 +161,27 @@ def run(params_path, workdir, rtl=RTL, bench=BENCH, timeout=TIMEOUT):
 # ---------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="sequencer bench around the channel model")
-    parser.add_argument("--params", required=True, help="parameter file of the channel model")
-    parser.add_argument("--work", required=True, help="folder for the image and the log")
-    parser.add_argument("--rtl", default=str(RTL), help="wake_sequencer source")
+    parser = argparse.ArgumentParser(description="Icarus benches of the sequencers")
+    parser.add_argument("bench", nargs="?", default="sequencer", choices=("sequencer", "bank_sequencer"),
+                        help="sequencer_tb around the channel model (default) or bank_sequencer_tb")
+    parser.add_argument("--params", help="parameter file of the channel model, for the bench sequencer")
+    parser.add_argument("--work", help="folder for the image and the log "
+                        "(bank_sequencer: default $SIGNOFF_DIR, else build/bench/bank_sequencer)")
+    parser.add_argument("--rtl", help="wake_sequencer or bank_sequencer source")
     args = parser.parse_args(argv)
 
     try:
-        result = run(args.params, args.work, rtl=args.rtl)
+        if args.bench == "sequencer":
+            if not args.params or not args.work:
+                parser.error("the bench sequencer needs --params and --work")
+            top = TOP
+            result = run(args.params, args.work, rtl=args.rtl or RTL)
+        else:
+            if args.params:
+                parser.error("the bench bank_sequencer takes no --params")
+            top = BANK_TOP
+            args.work = args.work or os.environ.get("SIGNOFF_DIR") or str(BANK_WORK)
+            result = run_bank(args.work, rtl=args.rtl or BANK_RTL)
     except BenchError as error:
         print(f"sequencer_bench: {error}", file=sys.stderr)
         return 1
@@ -149,8 +191,8 @@ def main(argv=None):
     for line in failed[:SHOWN]:
         print(line, file=sys.stderr)
     if len(failed) > SHOWN:
-        print(f"... {len(failed) - SHOWN} more in {Path(args.work) / (TOP + '.log')}", file=sys.stderr)
-    print(f"sequencer_tb: {result['checks']} checks in {result['cases']} cases, "
+        print(f"... {len(failed) - SHOWN} more in {Path(args.work) / (top + '.log')}", file=sys.stderr)
+    print(f"{top}: {result['checks']} checks in {result['cases']} cases, "
           f"{result['reset_points']} reset points")
     print(f"failures = {result['failures']}")
     print(f"unknown_outputs = {result['unknown_outputs']}")

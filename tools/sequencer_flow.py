@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------
 # sequencer_flow.py  stock flow run and routed sequencer figures
 # ---------------------------------------------------------------
-"""Prints the violations and slacks of the routed sequencer as 'name = number'."""
+"""Prints the violations and slacks of a routed sequencer as 'name = number'."""
 
 import argparse
 import hashlib
@@ -16,13 +16,31 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_CONFIG = ROOT / "flow" / "config.mk"
-FLOW_SDC = ROOT / "flow" / "constraint.sdc"
-RTL = ROOT / "rtl" / "wake_sequencer.sv"
 CHECK_SCRIPT = ROOT / "tools" / "sequencer_flow.tcl"
 WORK = ROOT / "build" / "flow"
-STAGE = Path("ihp-sg13g2") / "wake_sequencer" / "base"
-RESULTS = WORK / "results" / STAGE
-LOGS = WORK / "logs" / STAGE
+FLOW_FOLDERS = ("results", "logs", "reports", "objects")
+
+
+class Design:
+    """Sources and flow folders of one sequencer; flow/config.mk holds the same sources."""
+
+    def __init__(self, name, rtl, sdc):
+        self.name = name
+        self.rtl = [ROOT / "rtl" / path for path in rtl]
+        self.sdc = ROOT / "flow" / sdc
+        stage = Path("ihp-sg13g2") / name / "base"
+        self.folders = [WORK / folder / stage for folder in FLOW_FOLDERS]
+        self.results = WORK / "results" / stage
+        self.logs = WORK / "logs" / stage
+        self.stamp = WORK / f"{name}.inputs.sha256"
+        self.log = WORK / f"{name}.flow.log"
+
+
+DESIGNS = {
+    "wake_sequencer": Design("wake_sequencer", ["wake_sequencer.sv"], "constraint.sdc"),
+    "bank_sequencer": Design("bank_sequencer", ["bank_sequencer.sv", "wake_sequencer.sv"], "bank_constraint.sdc"),
+}
+DEFAULT = "wake_sequencer"
 
 CORNERS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -164,41 +182,41 @@ def corner_figures(text):
 # Flow and checks
 # ---------------------------------------------------------------
 
-def input_digest():
+def input_digest(design):
     digest = hashlib.sha256()
-    for path in sorted(path for path in (ROOT / "flow").iterdir() if path.is_file()) + [RTL]:
+    for path in sorted(path for path in (ROOT / "flow").iterdir() if path.is_file()) + design.rtl:
         digest.update(path.name.encode())
         digest.update(path.read_bytes())
     return digest.hexdigest()
 
 
-def run_flow(flow_home):
-    """ORFS make; its results are cleared first when a flow input changed."""
+def run_flow(flow_home, design):
+    """ORFS make; the design's results are cleared first when a flow input changed."""
     # ORFS tracks its input files but not its variables, so a change to
-    # flow/ would leave the old results in place.
-    stamp = WORK / "inputs.sha256"
-    digest = input_digest()
-    if not stamp.exists() or stamp.read_text().strip() != digest:
-        for folder in ("results", "logs", "reports", "objects"):
-            shutil.rmtree(WORK / folder, ignore_errors=True)
-        stamp.unlink(missing_ok=True)
+    # flow/ would leave the old results in place. Only the design's own
+    # folders are cleared, which leaves the other sequencer's results.
+    digest = input_digest(design)
+    if not design.stamp.exists() or design.stamp.read_text().strip() != digest:
+        for folder in design.folders:
+            shutil.rmtree(folder, ignore_errors=True)
+        design.stamp.unlink(missing_ok=True)
     WORK.mkdir(parents=True, exist_ok=True)
 
-    log = WORK / "flow.log"
-    command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW_CONFIG}", "finish"]
-    with log.open("w") as handle:
+    command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW_CONFIG}",
+               f"SEQUENCER_DESIGN={design.name}", "finish"]
+    with design.log.open("w") as handle:
         result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        tail = log.read_text(errors="replace").splitlines()[-25:]
-        raise FlowError(f"flow failed (exit {result.returncode}), end of {log}:\n" + "\n".join(tail))
-    stamp.write_text(digest + "\n")
+        tail = design.log.read_text(errors="replace").splitlines()[-25:]
+        raise FlowError(f"flow failed (exit {result.returncode}), end of {design.log}:\n" + "\n".join(tail))
+    design.stamp.write_text(digest + "\n")
 
 
-def run_check(check, out_dir, liberty=None):
+def run_check(design, check, out_dir, liberty=None):
     environment = dict(os.environ,
                        SEQUENCER_CHECK=check,
-                       SEQUENCER_RESULTS=str(RESULTS),
-                       SEQUENCER_SDC=str(FLOW_SDC))
+                       SEQUENCER_RESULTS=str(design.results),
+                       SEQUENCER_SDC=str(design.sdc))
     if liberty is not None:
         environment["SEQUENCER_LIBERTY"] = str(liberty)
     log = out_dir / f"{check}.log"
@@ -216,17 +234,18 @@ def read_report(path):
     return path.read_text(errors="replace")
 
 
-def judge(out_dir, kit_lib):
+def judge(design, out_dir, kit_lib):
     for name in ("6_final.odb", "6_final.spef", "6_final.v"):
-        if not (RESULTS / name).is_file():
-            raise FlowError(f"flow left no {RESULTS / name}")
+        if not (design.results / name).is_file():
+            raise FlowError(f"flow left no {design.results / name}")
 
-    figures = {"drc": route_drc(read_report(LOGS / "5_2_route.json"))}
-    figures["antenna"] = antenna_violations(section(sections(run_check("antenna", out_dir)), "antenna"))
+    figures = {"drc": route_drc(read_report(design.logs / "5_2_route.json"))}
+    antenna = run_check(design, "antenna", out_dir)
+    figures["antenna"] = antenna_violations(section(sections(antenna), "antenna"))
     for corner, liberty in CORNERS.items():
         if not (kit_lib / liberty).is_file():
             raise FlowError(f"missing Liberty {kit_lib / liberty}")
-        for name, value in corner_figures(run_check(corner, out_dir, kit_lib / liberty)).items():
+        for name, value in corner_figures(run_check(design, corner, out_dir, kit_lib / liberty)).items():
             figures[f"{name}_{corner}"] = value
     return figures
 
@@ -242,7 +261,11 @@ def print_figures(figures):
 
 
 def main(argv=None):
-    argparse.ArgumentParser(description=__doc__).parse_args(argv)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("design", nargs="?", default=DEFAULT, choices=sorted(DESIGNS),
+                        help=f"sequencer to run (default {DEFAULT})")
+    args = parser.parse_args(argv)
+    design = DESIGNS[args.design]
     try:
         for variable in ("FLOW_HOME", "PDK_ROOT"):
             if not os.environ.get(variable):
@@ -250,12 +273,15 @@ def main(argv=None):
         for tool in ("make", "openroad", "yosys"):
             if shutil.which(tool) is None:
                 raise FlowError(f"missing tool: {tool}")
-        run_flow(Path(os.environ["FLOW_HOME"]))
+        for path in design.rtl + [design.sdc]:
+            if not path.is_file():
+                raise FlowError(f"missing source {path}")
+        run_flow(Path(os.environ["FLOW_HOME"]), design)
 
-        out_dir = Path(os.environ.get("SIGNOFF_DIR") or WORK / "checks")
+        out_dir = Path(os.environ.get("SIGNOFF_DIR") or WORK / "checks" / design.name)
         out_dir.mkdir(parents=True, exist_ok=True)
         kit_lib = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-        figures = judge(out_dir, kit_lib)
+        figures = judge(design, out_dir, kit_lib)
     except FlowError as error:
         print(f"sequencer_flow: {error}", file=sys.stderr)
         return 1

@@ -83,3 +83,31 @@ The wake-up latency is two to three clock cycles, depending on where sleep falls
 - Icarus can run only one simulation per ngspice process ("This VVP simulation has already run and can not be reused"). A second analysis in the same run, including an `op` before a `tran`, sees a `d_cosim` with no ports and either hangs or runs without logic.
 - `d_cosim` starts every output at 0. The RTL levels reach the outputs about 1.5 ns into a transient, and an `op` sees all four outputs low.
 - A missing or wrong image does not stop ngspice. It shows only as "mismatched XSPICE/co-simulator input counts" in the log.
+
+## 7. Bank sequencer
+
+The fragment `bank_sequencer.inc` places the RTL of `bank_sequencer` in a deck in the same way, from the image `build/rtl/bank_sequencer_cosim.vvp` that `make rtl` builds. The bridges, the delays and the counts of 32 and 48 are those of `sequencer.inc`. Its internal nodes and instances start with `bseq_` and `abseq`. Because Icarus runs once per ngspice process, a deck includes one of the two fragments only.
+
+The fragment connects to the deck through the following nodes.
+
+| Node | Direction | Function |
+|---|---|---|
+| clk_a, rst_n_a, sleep_a | input | as for `sequencer.inc` |
+| code0_a to code3_a | input | ib_code[0] to ib_code[3] |
+| exp0_a to exp3_a | input | bias_exp[0] to bias_exp[3] |
+| pd_a, boost_a, reset_a, ready_a | output | as for `sequencer.inc` |
+| ibc0_a to ibc3_a | output | registered code to the bias generator, bits 0 to 3 |
+
+The wrapper `rtl/bank_sequencer_cosim.sv` has the input vector `bank_in[22:0]` and the output vector `bank_out[7:0]`, in the bit order below.
+
+| Wrapper bits | Sequencer pins |
+|---|---|
+| bank_in[22], bank_in[21], bank_in[20] | clk, rst_n, sleep |
+| bank_in[19:16] | ib_code[3:0] |
+| bank_in[15:12] | bias_exp[3:0] |
+| bank_in[11:6] | boost_cycles[5:0] |
+| bank_in[5:0] | settle_cycles[5:0] |
+| bank_out[7], bank_out[6], bank_out[5], bank_out[4] | pd, boost, reset, ready |
+| bank_out[3:0] | code[3:0] |
+
+`bank_demo.sp` sets bias_exp to 3 and releases rst_n at 100 ns with ib_code at 0, and sleep falls inside the count. pd falls at the 13th rising clock edge after rst_n (two edges of the reset synchronizer, the count of 8 and the three edges of wake_sequencer). ib_code then changes to 1 in ACTIVE at 10 us, and the deck checks that pd rises at the second edge, that ibc0_a rises at the third and that pd falls again 8 + 3 edges later. It is run like `demo.sp` and ends with `bank_demo: PASS`.
