@@ -3,6 +3,9 @@
 # ---------------------------------------------------------------
 
 CELLS   := ota feedback bias_mirror boost_leg common_mode
+
+# the bank's bias generator, schematic only until it is drawn
+GENERATOR_CELLS := bias_core bias_dac bias_slice
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
@@ -19,8 +22,8 @@ PYENV := build/venv/ready
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 endif
 
-SCHEMATICS := $(CELLS:%=cells/%.sch)
-NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+SCHEMATICS := $(CELLS:%=cells/%.sch) $(GENERATOR_CELLS:%=cells/%.sch)
+NETLISTS   := $(CELLS:%=build/netlist/%.spice) $(GENERATOR_CELLS:%=build/netlist/%.spice)
 COSIM      := build/rtl/wake_sequencer_cosim.vvp
 LAYOUTS    := $(CELLS:%=build/layout/%.gds) build/layout/channel.gds
 
@@ -28,7 +31,7 @@ FLOW_NETLIST := build/flow/results/ihp-sg13g2/wake_sequencer/base/6_final.v
 SEQUENCER_GL := build/flow/wake_sequencer_gl.spice
 
 .PHONY: all schematics netlist rtl layout flow rules coupling function test pytest signoff crossings mismatch curves limits clean
-.SECONDARY: $(SCHEMATICS) $(CELLS:%=cells/%.sym)
+.SECONDARY: $(SCHEMATICS) $(CELLS:%=cells/%.sym) $(GENERATOR_CELLS:%=cells/%.sym)
 
 all: function
 
