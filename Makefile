@@ -3,6 +3,9 @@
 # ---------------------------------------------------------------
 
 CELLS   := ota feedback bias_mirror boost_leg common_mode
+
+# the bank's bias generator, schematic only until it is drawn
+GENERATOR_CELLS := bias_core bias_dac bias_slice
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
@@ -19,8 +22,8 @@ PYENV := build/venv/ready
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 endif
 
-SCHEMATICS := $(CELLS:%=cells/%.sch)
-NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+SCHEMATICS := $(CELLS:%=cells/%.sch) $(GENERATOR_CELLS:%=cells/%.sch)
+NETLISTS   := $(CELLS:%=build/netlist/%.spice) $(GENERATOR_CELLS:%=build/netlist/%.spice)
 COSIM      := build/rtl/wake_sequencer_cosim.vvp
 BANK_COSIM := build/rtl/bank_sequencer_cosim.vvp
 LAYOUTS    := $(CELLS:%=build/layout/%.gds) build/layout/channel.gds
@@ -31,7 +34,7 @@ BANK_NETLIST := build/flow/results/ihp-sg13g2/bank_sequencer/base/6_final.v
 BANK_GL      := build/flow/bank_sequencer_gl.spice
 
 .PHONY: all schematics netlist rtl layout flow wake_flow bank_flow rules coupling function test pytest signoff crossings mismatch curves limits clean
-.SECONDARY: $(SCHEMATICS) $(CELLS:%=cells/%.sym)
+.SECONDARY: $(SCHEMATICS) $(CELLS:%=cells/%.sym) $(GENERATOR_CELLS:%=cells/%.sym)
 
 all: function
 
