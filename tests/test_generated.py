@@ -12,7 +12,7 @@ CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.net"))
 
 
 def test_every_leaf_has_a_source():
-    assert CELLS == ["bias_mirror", "boost_leg", "common_mode", "feedback", "ota"]
+    assert CELLS == ["bias_core", "bias_dac", "bias_mirror", "bias_slice", "boost_leg", "common_mode", "feedback", "ota"]
 
 
 @pytest.mark.parametrize("cell", CELLS)
