@@ -33,7 +33,7 @@ SEQUENCER_GL := build/flow/wake_sequencer_gl.spice
 BANK_NETLIST := build/flow/results/ihp-sg13g2/bank_sequencer/base/6_final.v
 BANK_GL      := build/flow/bank_sequencer_gl.spice
 
-.PHONY: all schematics netlist rtl layout flow wake_flow bank_flow rules coupling function test pytest signoff crossings mismatch curves limits clean
+.PHONY: all schematics netlist rtl layout flow wake_flow bank_flow rules coupling function test pytest signoff crossings mismatch curves bank_curves limits clean
 .SECONDARY: $(SCHEMATICS) $(CELLS:%=cells/%.sym) $(GENERATOR_CELLS:%=cells/%.sym)
 
 all: function
@@ -191,6 +191,29 @@ curves: netlist rtl layout | $(PYENV)
 	  --ac ss_hot=build/curves/ac_ss_hot.txt --ac ff_hot=build/curves/ac_ff_hot.txt \
 	  --noise tt=build/curves/noise_tt.txt --transfer tt=build/curves/req_tt.txt \
 	  --req-tune tt=build/curves/req_tune_tt.txt --wake tt=build/curves/wake_tt.txt --out doc/plots
+
+# bank plots outside CI: Req of a channel on bias_gen beside one on a fixed
+# 2 nA at each temperature, and Req against ib_code at tt. Each entry is
+# BENCH:CORNER:RECORD, and only the bank's own runs under build/curves are
+# cleared, so the records of `make curves` stay.
+BANK_CURVE_TEMPS := 0 10 20 27 40 50 60 70
+BANK_CURVE_RUNS  := $(BANK_CURVE_TEMPS:%=req_temperature:ss_%c:req_temperature.txt) \
+                    req_code:tt:req_code.txt
+
+bank_curves: netlist rtl layout | $(PYENV)
+	@rm -rf build/curves/bank build/curves/run/req_temperature_* build/curves/run/req_code_*
+	@mkdir -p build/curves/bank
+	@set -e; for run in $(BANK_CURVE_RUNS); do \
+	  bench=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; record=$${rest#*:}; \
+	  log=build/curves/bank/$${bench}_$$corner.log; \
+	  $(SIGNOFF) sim benches/bank_curves.toml $$bench --corner $$corner --samples 0 -j 1 \
+	    --out build/curves/run/$${bench}_$$corner > $$log 2>&1 || { cat $$log; exit 1; }; \
+	  cat $$log; \
+	  cp build/curves/run/$${bench}_$$corner/spec/$$bench/$$corner/$$record build/curves/bank/$${bench}_$$corner.txt; \
+	done
+	$(PYTHON) tools/curves.py bank \
+	  $(BANK_CURVE_TEMPS:%=--temperature build/curves/bank/req_temperature_ss_%c.txt) \
+	  --code tt=build/curves/bank/req_code_tt.txt --out doc/plots
 
 # limits of use outside CI: each bench of benches/limits.toml and the wake
 # search of tools/limits.py at each corner, one run at a time within a

@@ -184,3 +184,97 @@ def test_record_without_corner_fails(tmp_path):
 
 def test_missing_out_folder_fails(tmp_path):
     assert curves.main(arguments(tmp_path / "absent")) == 1
+
+
+# bank records
+BANK_TEMPERATURES = [CASES / f"bank_req_temperature_{temp}c.txt" for temp in (0, 27, 70)]
+
+
+def bank_arguments(out, temperatures=BANK_TEMPERATURES, code=CASES / "bank_req_code.txt"):
+    argv = ["bank"]
+    for path in temperatures:
+        argv += ["--temperature", str(path)]
+    return argv + ["--code", f"tt={code}", "--out", str(out)]
+
+
+def test_bank_temperature_record_is_one_line():
+    point = curves.read_bank_temperature(CASES / "bank_req_temperature_27c.txt")
+    assert point == {"temp_c": 27.0, "ib_bank_na": 1.84, "req_bank_mohm": 301.0, "req_fixed_mohm": 310.0}
+
+
+def test_bank_temperature_record_of_two_lines_fails(tmp_path):
+    text = (CASES / "bank_req_temperature_0c.txt").read_text()
+    (tmp_path / "two.txt").write_text(text + text.splitlines()[1] + "\n")
+    with pytest.raises(curves.RecordError, match="expected 1"):
+        curves.read_bank_temperature(tmp_path / "two.txt")
+
+
+def test_bank_temperature_short_row_fails():
+    with pytest.raises(curves.RecordError, match=":2: expected 4 finite values"):
+        curves.read_bank_temperature(CASES / "bank_req_temperature_garbled.txt")
+
+
+def test_bank_temperature_missing_fails(tmp_path):
+    with pytest.raises(curves.RecordError, match="cannot read"):
+        curves.read_bank_temperature(tmp_path / "req_temperature.txt")
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 2, 0]])
+def test_change_from_0_to_70_c_in_any_order(order):
+    points = [curves.read_bank_temperature(BANK_TEMPERATURES[index]) for index in order]
+    record = curves.join_temperatures(points)
+    assert record["temp_c"].tolist() == [0, 27, 70]
+    assert curves.change_pct(record["temp_c"], record["req_bank_mohm"]) == pytest.approx(1.0)
+    assert curves.change_pct(record["temp_c"], record["req_fixed_mohm"]) == pytest.approx(25.0)
+    unsorted = np.array([point["temp_c"] for point in points])
+    assert curves.change_pct(unsorted, [point["req_fixed_mohm"] for point in points]) == pytest.approx(25.0)
+
+
+def test_one_temperature_or_a_repeated_one_fails():
+    point = curves.read_bank_temperature(BANK_TEMPERATURES[0])
+    with pytest.raises(curves.RecordError, match="fewer than two"):
+        curves.join_temperatures([point])
+    with pytest.raises(curves.RecordError, match="does not rise"):
+        curves.join_temperatures([point, point])
+
+
+def test_bank_code_record_and_window():
+    record = curves.read_bank_code(CASES / "bank_req_code.txt")
+    assert record["ib_na"][7] == pytest.approx(2.0)
+    assert curves.codes_in_window(record["ib_code"], record["req_mohm"]) == list(range(2, 16))
+    assert curves.codes_in_window(record["ib_code"][::-1], record["req_mohm"][::-1]) == list(range(15, 1, -1))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("bank_req_code_garbled.txt", ":7: expected 3 finite values"),
+    ("bank_req_code_skipped.txt", "ib_code is not 0 to 15"),
+    ("absent.txt", "cannot read"),
+])
+def test_bad_code_record_fails(case, message):
+    with pytest.raises(curves.RecordError, match=message):
+        curves.read_bank_code(CASES / case)
+
+
+def test_writes_both_bank_plots(tmp_path):
+    from PIL import Image
+
+    assert curves.main(bank_arguments(tmp_path)) == 0
+    for name in ["bank_req_temperature.png", "bank_req_code.png"]:
+        with Image.open(tmp_path / name) as image:
+            assert image.size == (640, 400)
+            assert image.info["Software"] == "tools/curves.py"
+            assert "tests/cases/bank_req_" in image.info["Source"]
+
+
+@pytest.mark.parametrize("replaced", [
+    {"temperatures": BANK_TEMPERATURES[:2] + [CASES / "absent.txt"]},
+    {"temperatures": BANK_TEMPERATURES[:2] + [CASES / "bank_req_temperature_garbled.txt"]},
+    {"code": CASES / "bank_req_code_garbled.txt"},
+    {"code": CASES / "absent.txt"},
+])
+def test_bad_bank_record_fails_and_writes_nothing(tmp_path, replaced):
+    result = subprocess.run([sys.executable, str(SCRIPT)] + bank_arguments(tmp_path, **replaced),
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr.startswith("curves: ")
+    assert not list(tmp_path.iterdir())

@@ -2,7 +2,9 @@
 # ---------------------------------------------------------------
 # curves.py  datasheet plots from the benches' records
 # ---------------------------------------------------------------
-"""Writes the datasheet plots in OUT from records written by ngspice's wrdata."""
+"""Writes the datasheet plots in OUT from records written by ngspice's wrdata.
+
+`curves.py bank ...` writes the bank's plots instead."""
 
 import argparse
 import math
@@ -20,6 +22,10 @@ NOISE_COLUMNS = ["frequency", "in_noise_fa_rthz"]
 TRANSFER_COLUMNS = ["sweep_v", "in_na", "out_v"]
 REQ_TUNE_COLUMNS = ["ib_na", "req_mohm"]
 WAKE_COLUMNS = ["time", "out", "pd", "boost", "reset", "ready", "vcm"]
+BANK_TEMPERATURE_COLUMNS = ["temp_c", "ib_bank_na", "req_bank_mohm", "req_fixed_mohm"]
+BANK_CODE_COLUMNS = ["ib_code", "ib_na", "req_mohm"]
+REQ_WINDOW_MOHM = (100.0, 1000.0)
+CODES = 16
 LOGIC = ["pd", "boost", "reset", "ready"]
 STYLES = ["-", "--", "-.", ":"]
 
@@ -32,7 +38,7 @@ class RecordError(ValueError):
 # Records
 # ---------------------------------------------------------------
 
-def read_record(path, columns):
+def read_record(path, columns, least=2):
     """Columns of a wrdata record with its vector names on the first line."""
     path = Path(path)
     try:
@@ -55,7 +61,7 @@ def read_record(path, columns):
         if len(row) != len(columns) or not all(math.isfinite(value) for value in row):
             raise RecordError(f"{path}:{number}: expected {len(columns)} finite values: {line.strip()}")
         rows.append(row)
-    if len(rows) < 2:
+    if len(rows) < least:
         raise RecordError(f"{path} holds {len(rows)} rows, too few")
     data = np.array(rows)
     return {name: data[:, index] for index, name in enumerate(columns)}
@@ -97,6 +103,35 @@ def read_req_tune(path):
 def read_wake(path):
     record = read_record(path, WAKE_COLUMNS)
     rising(record["time"], path, "time")
+    return record
+
+
+def read_bank_temperature(path):
+    """The one line that req_temperature.sp writes at a temperature."""
+    record = read_record(path, BANK_TEMPERATURE_COLUMNS, least=1)
+    if len(record["temp_c"]) != 1:
+        raise RecordError(f"{path} holds {len(record['temp_c'])} rows, expected 1")
+    if record["ib_bank_na"][0] <= 0 or record["req_bank_mohm"][0] <= 0 or record["req_fixed_mohm"][0] <= 0:
+        raise RecordError(f"{path}: I_B or Req not positive")
+    return {name: float(values[0]) for name, values in record.items()}
+
+
+def read_bank_code(path):
+    record = read_record(path, BANK_CODE_COLUMNS)
+    if record["ib_code"].tolist() != list(range(CODES)):
+        raise RecordError(f"{path}: ib_code is not 0 to {CODES - 1}")
+    if np.any(record["ib_na"] <= 0) or np.any(record["req_mohm"] <= 0):
+        raise RecordError(f"{path}: I_B or Req not positive")
+    return record
+
+
+def join_temperatures(points, path="the temperature records"):
+    """One record of the temperature points, in rising temperature."""
+    points = sorted(points, key=lambda point: point["temp_c"])
+    if len(points) < 2:
+        raise RecordError(f"{path}: fewer than two temperatures")
+    record = {name: np.array([point[name] for point in points]) for name in BANK_TEMPERATURE_COLUMNS}
+    rising(record["temp_c"], path, "temp_c")
     return record
 
 
@@ -148,6 +183,20 @@ def inverse_line(ib_na, req_mohm, at_na):
     if not math.isclose(ib_na[index], at_na, rel_tol=1e-6):
         raise ValueError(f"no point at {at_na} nA")
     return req_mohm[index] * at_na / ib_na
+
+
+def change_pct(temp_c, req_mohm):
+    """Change of Req from the lowest to the highest temperature, in percent."""
+    temp_c, req_mohm = np.asarray(temp_c), np.asarray(req_mohm)
+    if len(temp_c) < 2 or np.ptp(temp_c) <= 0:
+        raise ValueError("fewer than two temperatures")
+    return 100.0 * (req_mohm[np.argmax(temp_c)] / req_mohm[np.argmin(temp_c)] - 1)
+
+
+def codes_in_window(codes, req_mohm, window=REQ_WINDOW_MOHM):
+    """The codes whose Req lies within the window."""
+    inside = (np.asarray(req_mohm) >= window[0]) & (np.asarray(req_mohm) <= window[1])
+    return [int(code) for code in np.asarray(codes)[inside]]
 
 
 def falling_edge(time, value, threshold, after=0.0):
@@ -249,6 +298,34 @@ def plot_req_tune(records):
     return figure
 
 
+def plot_bank_temperature(record):
+    figure, axes = new_figure()
+    temp = record["temp_c"]
+    low, high = temp.min(), temp.max()
+    for key, style, name in [("req_bank_mohm", "o-", "on bias_gen, ib_code 7"),
+                             ("req_fixed_mohm", "s--", "on a fixed 2 nA")]:
+        change = change_pct(temp, record[key])
+        axes.plot(temp, record[key], style, markersize=4,
+                  label=f"{name}, {change:+.1f} % from {low:.0f} to {high:.0f} C")
+    finish(axes, "temperature (C), ss, 1.08 V, wcs passives", "Req (MOhm)", minor=False)
+    return figure
+
+
+def plot_bank_code(records):
+    figure, axes = new_figure()
+    for corner, record in records.items():
+        inside = codes_in_window(record["ib_code"], record["req_mohm"])
+        span = f"codes {inside[0]} to {inside[-1]} in the window" if inside else "no code in the window"
+        axes.semilogy(record["ib_code"], record["req_mohm"], "o-", markersize=4, label=f"{corner}, {span}")
+    for bound, name in zip(REQ_WINDOW_MOHM, ["100 MOhm", "1 GOhm"]):
+        axes.axhline(bound, color="k", linewidth=0.8, linestyle=":")
+        axes.annotate(name, (CODES - 1, bound), xytext=(0, 3), textcoords="offset points",
+                      ha="right", fontsize=8)
+    axes.set_xticks(range(CODES))
+    finish(axes, "ib_code", "Req (MOhm)")
+    return figure
+
+
 def plot_wake(records):
     figure, (analog, logic) = new_figure(2, [3, 2])
     for corner, record in records.items():
@@ -293,7 +370,32 @@ def corner_path(text):
     return corner, Path(path)
 
 
+def bank_main(argv):
+    parser = argparse.ArgumentParser(prog="curves.py bank", description="Writes the bank's plots in OUT.")
+    parser.add_argument("--temperature", type=Path, action="append", required=True, metavar="PATH",
+                        help="req_temperature record, once for each temperature")
+    parser.add_argument("--code", type=corner_path, action="append", required=True, metavar="CORNER=PATH",
+                        help="req_code record, once for each corner")
+    parser.add_argument("--out", type=Path, required=True, help="folder for the PNG files")
+    args = parser.parse_args(argv)
+
+    try:
+        temperature = join_temperatures([read_bank_temperature(path) for path in args.temperature])
+        codes = {corner: read_bank_code(path) for corner, path in args.code}
+        if not args.out.is_dir():
+            raise RecordError(f"no folder {args.out}")
+        save(plot_bank_temperature(temperature), args.out / "bank_req_temperature.png", args.temperature)
+        save(plot_bank_code(codes), args.out / "bank_req_code.png", [path for _, path in args.code])
+    except (RecordError, ValueError) as error:
+        print(f"curves: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["bank"]:
+        return bank_main(argv[1:])
     parser = argparse.ArgumentParser(description=__doc__)
     for name, _, _ in PLOTS:
         parser.add_argument(f"--{name.replace('_', '-')}", dest=name, type=corner_path, action="append",
