@@ -36,14 +36,9 @@ vexp2 exp2_a 0 0
 vexp3 exp3_a 0 0
 cready ready_a 0 10f
 
-* sequencer into the bank
-rpd_seq pd_a pd 50
-rrs_seq reset_a reset 50
-rbs_seq boost_a boost 50
-rc0_seq ibc0_a ibc0 50
-rc1_seq ibc1_a ibc1 50
-rc2_seq ibc2_a ibc2 50
-rc3_seq ibc3_a ibc3 50
+* the bank held in SLEEP at the operating point, then the sequencer's
+.param hold_pd=1 hold_reset=1 hold_boost=0 hand_over=5n code_hold=1u
+.include bank_select.inc
 
 * KLU takes a third of the time of the default solver on eight extracted
 * channels

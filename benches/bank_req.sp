@@ -3,8 +3,12 @@
 * ---------------------------------------------------------------
 .include bank_rig.inc
 
-* inputs at mid-supply through their probes, all eight currents swept
-* together along the path of the channel's req bench: 0, +20 pA, -20 pA, 0
+* Req is the transimpedance at 0.1 Hz, where Cf (0.5 pF) against 1 GOhm
+* takes 0.1 % off it, at the operating point with no input current, so it
+* is the slope of the DC transfer at zero. A DC sweep of eight channels
+* on the shared generator found no operating point with KLU at the
+* tolerances that 20 pA steps need, and ran for more than 10 minutes a
+* corner with the default solver.
 vsrc src_all 0 {vdd/2}
 rsrc0 src_all src0 1m
 rsrc1 src_all src1 1m
@@ -14,15 +18,14 @@ rsrc4 src_all src4 1m
 rsrc5 src_all src5 1m
 rsrc6 src_all src6 1m
 rsrc7 src_all src7 1m
-vsweep sweep 0 0
-bin0 0 in0 i = pwl(v(sweep), 0,0, 1,20p, 3,-20p, 4,0)
-bin1 0 in1 i = pwl(v(sweep), 0,0, 1,20p, 3,-20p, 4,0)
-bin2 0 in2 i = pwl(v(sweep), 0,0, 1,20p, 3,-20p, 4,0)
-bin3 0 in3 i = pwl(v(sweep), 0,0, 1,20p, 3,-20p, 4,0)
-bin4 0 in4 i = pwl(v(sweep), 0,0, 1,20p, 3,-20p, 4,0)
-bin5 0 in5 i = pwl(v(sweep), 0,0, 1,20p, 3,-20p, 4,0)
-bin6 0 in6 i = pwl(v(sweep), 0,0, 1,20p, 3,-20p, 4,0)
-bin7 0 in7 i = pwl(v(sweep), 0,0, 1,20p, 3,-20p, 4,0)
+iac0 0 in0 dc 0 ac 1
+iac1 0 in1 dc 0 ac 1
+iac2 0 in2 dc 0 ac 1
+iac3 0 in3 dc 0 ac 1
+iac4 0 in4 dc 0 ac 1
+iac5 0 in5 dc 0 ac 1
+iac6 0 in6 dc 0 ac 1
+iac7 0 in7 dc 0 ac 1
 
 * control pins held ACTIVE through 1 kOhm, ib_code at 7
 vpd pd_s 0 0
@@ -37,75 +40,129 @@ vcode2 ibc2 0 {vdd}
 vcode3 ibc3 0 0
 
 * Mismatch sensor. The two bench diodes are equal unless the run draws a
-* mismatch sample, and codes 0 and 15 are swept only when they are equal,
+* mismatch sample, and codes 0 and 15 are solved only when they are equal,
 * so that the mismatch samples run at code 7 alone.
-isense_a sense_a 0 -1u
-isense_b sense_b 0 -1u
+isense_a sense_a 0 dc -1u ac 1
+isense_b sense_b 0 dc -1u ac 1
 xsense_a sense_a sense_a 0 0 sg13_lv_nmos w=1u l=1u ng=1
 xsense_b sense_b sense_b 0 0 sg13_lv_nmos w=1u l=1u ng=1
 
-* The input and pseudo-resistor nodes carry picoamperes against an abstol
-* of 1e-15 A, so Newton needs more iterations than the defaults.
-.options gmin=1e-15 method=gear reltol=1e-5 abstol=1e-15 itl1=2000 itl2=2000
+.options gmin=1e-15 method=gear klu
 
-* starting guess for the solve from scratch
 .nodeset v(xbank.xch0.vcm)={vdd/2} v(out0)={vdd/2} v(in0)={vdd/2} v(xbank.xch1.vcm)={vdd/2} v(out1)={vdd/2} v(in1)={vdd/2} v(xbank.xch2.vcm)={vdd/2} v(out2)={vdd/2} v(in2)={vdd/2} v(xbank.xch3.vcm)={vdd/2} v(out3)={vdd/2} v(in3)={vdd/2} v(xbank.xch4.vcm)={vdd/2} v(out4)={vdd/2} v(in4)={vdd/2} v(xbank.xch5.vcm)={vdd/2} v(out5)={vdd/2} v(in5)={vdd/2} v(xbank.xch6.vcm)={vdd/2} v(out6)={vdd/2} v(in6)={vdd/2} v(xbank.xch7.vcm)={vdd/2} v(out7)={vdd/2} v(in7)={vdd/2}
 
 .control
 set num_threads=1
 
-* code 7, steps of 2 pA; slope over plus and minus 20 pA of each channel
-dc vsweep 0 4 0.1
-let sense_mv = 1000 * abs(v(sense_a)[0] - v(sense_b)[0])
+* Gmin stepping does not converge on eight channels with the generator,
+* while source stepping does, so the operating point goes to it at once.
+* Where that fails too, ngspice falls back to a transient of 10 us, whose
+* outputs are still far from half supply. Each code's operating point is
+* therefore checked before its Req is printed, and the check is kept in a
+* variable because the analysis that follows starts a plot of its own.
+optran 1 0 1 100n 10u 0
+let supply = @vsupply[dc]
+let half = supply / 2
+
+* code 7, and the sensor's two small-signal resistances
+op
+let offset = vector(8)
+let offset[0] = abs(v(out0) - half)
+let offset[1] = abs(v(out1) - half)
+let offset[2] = abs(v(out2) - half)
+let offset[3] = abs(v(out3) - half)
+let offset[4] = abs(v(out4) - half)
+let offset[5] = abs(v(out5) - half)
+let offset[6] = abs(v(out6) - half)
+let offset[7] = abs(v(out7) - half)
+let code7_offset_mv = 1000 * vecmax(offset)
+set code7_offset = "$&code7_offset_mv"
+print code7_offset_mv
+ac lin 1 0.1 0.1
 let req = vector(8)
-let req[0] = (v(out0)[30] - v(out0)[10]) / 40p / 1e6
-let req[1] = (v(out1)[30] - v(out1)[10]) / 40p / 1e6
-let req[2] = (v(out2)[30] - v(out2)[10]) / 40p / 1e6
-let req[3] = (v(out3)[30] - v(out3)[10]) / 40p / 1e6
-let req[4] = (v(out4)[30] - v(out4)[10]) / 40p / 1e6
-let req[5] = (v(out5)[30] - v(out5)[10]) / 40p / 1e6
-let req[6] = (v(out6)[30] - v(out6)[10]) / 40p / 1e6
-let req[7] = (v(out7)[30] - v(out7)[10]) / 40p / 1e6
-let req_min_mohm = vecmin(req)
-let req_max_mohm = vecmax(req)
+let req[0] = mag(v(out0)) / 1e6
+let req[1] = mag(v(out1)) / 1e6
+let req[2] = mag(v(out2)) / 1e6
+let req[3] = mag(v(out3)) / 1e6
+let req[4] = mag(v(out4)) / 1e6
+let req[5] = mag(v(out5)) / 1e6
+let req[6] = mag(v(out6)) / 1e6
+let req[7] = mag(v(out7)) / 1e6
+let sense = abs(mag(v(sense_a)) - mag(v(sense_b))) / mag(v(sense_a))
 print req
-print sense_mv req_min_mohm req_max_mohm
+print sense
+if $code7_offset lt 50
+  let req_min_mohm = vecmin(req)
+  let req_max_mohm = vecmax(req)
+  print req_min_mohm req_max_mohm
+end
 
 * codes 0 and 15 in the nominal run alone, the greatest Req at code 0 and
 * the least at code 15
-let supply = v(vdd_s)[0]
-if sense_mv lt 1e-6
+if sense lt 1e-6
   alter vcode0 dc = 0
   alter vcode1 dc = 0
   alter vcode2 dc = 0
-  dc vsweep 0 4 0.1
-  let req0 = vector(8)
-  let req0[0] = (v(out0)[30] - v(out0)[10]) / 40p / 1e6
-  let req0[1] = (v(out1)[30] - v(out1)[10]) / 40p / 1e6
-  let req0[2] = (v(out2)[30] - v(out2)[10]) / 40p / 1e6
-  let req0[3] = (v(out3)[30] - v(out3)[10]) / 40p / 1e6
-  let req0[4] = (v(out4)[30] - v(out4)[10]) / 40p / 1e6
-  let req0[5] = (v(out5)[30] - v(out5)[10]) / 40p / 1e6
-  let req0[6] = (v(out6)[30] - v(out6)[10]) / 40p / 1e6
-  let req0[7] = (v(out7)[30] - v(out7)[10]) / 40p / 1e6
-  let req_code0_mohm = vecmax(req0)
-  print req_code0_mohm
+  op
+  let offset = vector(8)
+  let offset[0] = abs(v(out0) - half)
+  let offset[1] = abs(v(out1) - half)
+  let offset[2] = abs(v(out2) - half)
+  let offset[3] = abs(v(out3) - half)
+  let offset[4] = abs(v(out4) - half)
+  let offset[5] = abs(v(out5) - half)
+  let offset[6] = abs(v(out6) - half)
+  let offset[7] = abs(v(out7) - half)
+  let code0_offset_mv = 1000 * vecmax(offset)
+  set code0_offset = "$&code0_offset_mv"
+  print code0_offset_mv
+  ac lin 1 0.1 0.1
+  let req = vector(8)
+  let req[0] = mag(v(out0)) / 1e6
+  let req[1] = mag(v(out1)) / 1e6
+  let req[2] = mag(v(out2)) / 1e6
+  let req[3] = mag(v(out3)) / 1e6
+  let req[4] = mag(v(out4)) / 1e6
+  let req[5] = mag(v(out5)) / 1e6
+  let req[6] = mag(v(out6)) / 1e6
+  let req[7] = mag(v(out7)) / 1e6
+  print req
+  if $code0_offset lt 50
+    let req_code0_mohm = vecmax(req)
+    print req_code0_mohm
+  end
   alter vcode0 dc = $&supply
   alter vcode1 dc = $&supply
   alter vcode2 dc = $&supply
   alter vcode3 dc = $&supply
-  dc vsweep 0 4 0.1
-  let req15 = vector(8)
-  let req15[0] = (v(out0)[30] - v(out0)[10]) / 40p / 1e6
-  let req15[1] = (v(out1)[30] - v(out1)[10]) / 40p / 1e6
-  let req15[2] = (v(out2)[30] - v(out2)[10]) / 40p / 1e6
-  let req15[3] = (v(out3)[30] - v(out3)[10]) / 40p / 1e6
-  let req15[4] = (v(out4)[30] - v(out4)[10]) / 40p / 1e6
-  let req15[5] = (v(out5)[30] - v(out5)[10]) / 40p / 1e6
-  let req15[6] = (v(out6)[30] - v(out6)[10]) / 40p / 1e6
-  let req15[7] = (v(out7)[30] - v(out7)[10]) / 40p / 1e6
-  let req_code15_mohm = vecmin(req15)
-  print req_code15_mohm
+  op
+  let offset = vector(8)
+  let offset[0] = abs(v(out0) - half)
+  let offset[1] = abs(v(out1) - half)
+  let offset[2] = abs(v(out2) - half)
+  let offset[3] = abs(v(out3) - half)
+  let offset[4] = abs(v(out4) - half)
+  let offset[5] = abs(v(out5) - half)
+  let offset[6] = abs(v(out6) - half)
+  let offset[7] = abs(v(out7) - half)
+  let code15_offset_mv = 1000 * vecmax(offset)
+  set code15_offset = "$&code15_offset_mv"
+  print code15_offset_mv
+  ac lin 1 0.1 0.1
+  let req = vector(8)
+  let req[0] = mag(v(out0)) / 1e6
+  let req[1] = mag(v(out1)) / 1e6
+  let req[2] = mag(v(out2)) / 1e6
+  let req[3] = mag(v(out3)) / 1e6
+  let req[4] = mag(v(out4)) / 1e6
+  let req[5] = mag(v(out5)) / 1e6
+  let req[6] = mag(v(out6)) / 1e6
+  let req[7] = mag(v(out7)) / 1e6
+  print req
+  if $code15_offset lt 50
+    let req_code15_mohm = vecmin(req)
+    print req_code15_mohm
+  end
 end
 .endc
 .end

@@ -43,24 +43,18 @@ xseq clk_a rst_n_a sleep_a
 + vss vss vss vss
 + vss vss vss vss vss vss
 + vss vss vss vss vss vss
-+ ibc3 ibc2 ibc1 ibc0
++ ibc3_a ibc2_a ibc1_a ibc0_a
 + pd_a boost_a reset_a ready_a vdd vss bank_sequencer
 
-* bench-side selector, the sequencer's from the start in the sleep run
-vsel select 0 pwl(0 {1 - active} 0.5u {1 - active} 0.501u 1)
-bdeselect deselect 0 v={1 - v(select)}
-.model selector sw vt=0.5 vh=0.1 ron=50 roff=1e12
-vhold hold 0 0
-spd_seq pd_a pd select 0 selector
-srs_seq reset_a reset select 0 selector
-sbs_seq boost_a boost select 0 selector
-spd_hold hold pd deselect 0 selector
-srs_hold hold reset deselect 0 selector
-sbs_hold hold boost deselect 0 selector
+* the pins held at SLEEP levels until 5 ns in the sleep run and at ACTIVE
+* levels until 0.5 us in the ACTIVE run, then the sequencer's
+.param hold_pd={1 - active} hold_reset={1 - active} hold_boost=0
+.param hand_over={5n + active * 0.495u} code_hold=1u
+.include bank_select.inc
 
 * 0.1 fF and 1e15 Ohm from every node to ground, because the stacked nodes
 * inside the standard cells float while both of their transistors are off
-.options gmin=1e-15 method=gear reltol=1e-4 cshunt=1e-16 rshunt=1e15
+.options gmin=1e-15 method=gear reltol=1e-4 cshunt=1e-16 rshunt=1e15 klu
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ rsrc7 src_all src7 1m
 
 * clock, reset and sleep through 50 Ohm; sleep falls at 5 us
 * The clock runs for 110 periods from 4.01 us. The bias-settle count of
-* 2^2 cycles after the reset release ends at about 4.4 us, before sleep
+* 2^2 cycles ends at about 4.6 us, before sleep
 * falls, and the sequencer holds SLEEP before the clock starts and ACTIVE
 * after it stops, so the other edges would only cost time.
 vclk clk_s 0 pulse(0 {vdd} 4.01u 1n 1n 49n 100n 110)
@@ -34,33 +34,24 @@ vexp1 exp1_a 0 {vdd}
 vexp2 exp2_a 0 0
 vexp3 exp3_a 0 0
 cready ready_a 0 10f
-rc0_seq ibc0_a ibc0 50
-rc1_seq ibc1_a ibc1 50
-rc2_seq ibc2_a ibc2 50
-rc3_seq ibc3_a ibc3 50
 
-* Bench-side selector. d_cosim runs once in a process, so the ACTIVE
-* reference is the operating point of this transient: the pins are held at
-* their ACTIVE levels until 5 ns, then the sequencer takes them over.
-vsel select 0 pwl(0 0 5n 0 6n 1)
-bdeselect deselect 0 v={1 - v(select)}
-.model selector sw vt=0.5 vh=0.1 ron=50 roff=1e12
-vhold hold 0 0
-spd_seq pd_a pd select 0 selector
-srs_seq reset_a reset select 0 selector
-sbs_seq boost_a boost select 0 selector
-spd_hold hold pd deselect 0 selector
-srs_hold hold reset deselect 0 selector
-sbs_hold hold boost deselect 0 selector
+* The ACTIVE reference is the operating point of this transient, because
+* d_cosim runs once in a process: the pins are held at their ACTIVE levels
+* until 5 ns, then the sequencer, in SLEEP from its reset, takes them over.
+.param hold_pd=0 hold_reset=0 hold_boost=0 hand_over=5n code_hold=4.6u
+.include bank_select.inc
 
 bhalf half 0 v={vdd/2}
 
-.options gmin=1e-15 method=gear reltol=1e-4 klu
+* KLU, because it takes a third of the time of the default solver on eight
+* extracted channels. With KLU the operating point converges at the
+* default reltol but not at 1e-4.
+.options gmin=1e-15 method=gear klu
 
 .control
 set num_threads=1
 save out0 out1 out2 out3 out4 out5 out6 out7 reset half
-tran 1n 25u 0 20n
+tran 1n 25.1u 0 20n
 meas tran t_release when v(reset)=v(half) fall=1 td=5u
 let release_us = t_release * 1e6 - 5
 
@@ -92,8 +83,24 @@ let error[6] = 1000 * abs(out_end6 - out_dc6)
 meas tran out_dc7 find v(out7) at=2n
 meas tran out_end7 find v(out7) at=25u
 let error[7] = 1000 * abs(out_end7 - out_dc7)
-let settle_error_mv = vecmax(error)
 print error
-print release_us settle_error_mv
+
+* A failed operating point falls back to a short transient, whose outputs
+* are still far from half supply, and then no figure is printed.
+let op_offset = vector(8)
+let op_offset[0] = abs(out_dc0 - v(half)[0])
+let op_offset[1] = abs(out_dc1 - v(half)[0])
+let op_offset[2] = abs(out_dc2 - v(half)[0])
+let op_offset[3] = abs(out_dc3 - v(half)[0])
+let op_offset[4] = abs(out_dc4 - v(half)[0])
+let op_offset[5] = abs(out_dc5 - v(half)[0])
+let op_offset[6] = abs(out_dc6 - v(half)[0])
+let op_offset[7] = abs(out_dc7 - v(half)[0])
+let op_offset_mv = 1000 * vecmax(op_offset)
+print release_us op_offset_mv
+if op_offset_mv lt 50
+  let settle_error_mv = vecmax(error)
+  print settle_error_mv
+end
 .endc
 .end
