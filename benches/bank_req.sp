@@ -3,12 +3,14 @@
 * ---------------------------------------------------------------
 .include bank_rig.inc
 
-* Req is the transimpedance at 0.1 Hz, where Cf (0.5 pF) against 1 GOhm
-* takes 0.1 % off it, at the operating point with no input current, so it
-* is the slope of the DC transfer at zero. A DC sweep of eight channels
-* on the shared generator found no operating point with KLU at the
-* tolerances that 20 pA steps need, and ran for more than 10 minutes a
-* corner with the default solver.
+* Req at codes 7 and 15 is the transimpedance at 0.1 Hz, where Cf (0.5 pF)
+* against 1 GOhm takes 0.1 % off it, at the operating point with no input
+* current, so it is the slope of the DC transfer at zero. A DC sweep of
+* eight channels on the shared generator found no operating point with KLU
+* at the tolerances that 20 pA steps need, and ran for more than 10 minutes
+* a corner with the default solver. No method found an operating point at
+* code 0 with KLU, and a DC sweep from code 7 to code 0 ran for more than
+* 5 minutes, so code 0 is left to the req_code bench of one channel.
 vsrc src_all 0 {vdd/2}
 rsrc0 src_all src0 1m
 rsrc1 src_all src1 1m
@@ -97,43 +99,8 @@ if $code7_offset lt 50
   print req_min_mohm req_max_mohm
 end
 
-* codes 0 and 15 in the nominal run alone, the greatest Req at code 0 and
-* the least at code 15
+* code 15 in the nominal run alone, the least Req of the eight
 if sense lt 1e-6
-  alter vcode0 dc = 0
-  alter vcode1 dc = 0
-  alter vcode2 dc = 0
-  op
-  let offset = vector(8)
-  let offset[0] = abs(v(out0) - half)
-  let offset[1] = abs(v(out1) - half)
-  let offset[2] = abs(v(out2) - half)
-  let offset[3] = abs(v(out3) - half)
-  let offset[4] = abs(v(out4) - half)
-  let offset[5] = abs(v(out5) - half)
-  let offset[6] = abs(v(out6) - half)
-  let offset[7] = abs(v(out7) - half)
-  let code0_offset_mv = 1000 * vecmax(offset)
-  set code0_offset = "$&code0_offset_mv"
-  print code0_offset_mv
-  ac lin 1 0.1 0.1
-  let req = vector(8)
-  let req[0] = mag(v(out0)) / 1e6
-  let req[1] = mag(v(out1)) / 1e6
-  let req[2] = mag(v(out2)) / 1e6
-  let req[3] = mag(v(out3)) / 1e6
-  let req[4] = mag(v(out4)) / 1e6
-  let req[5] = mag(v(out5)) / 1e6
-  let req[6] = mag(v(out6)) / 1e6
-  let req[7] = mag(v(out7)) / 1e6
-  print req
-  if $code0_offset lt 50
-    let req_code0_mohm = vecmax(req)
-    print req_code0_mohm
-  end
-  alter vcode0 dc = $&supply
-  alter vcode1 dc = $&supply
-  alter vcode2 dc = $&supply
   alter vcode3 dc = $&supply
   op
   let offset = vector(8)

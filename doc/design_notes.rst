@@ -361,3 +361,52 @@ that of the wake bench from 78 to 23 s. The req sweep gained little,
 because the start of each ngspice run dominates it. A clean-clone CI run
 with the two-run deck still took 61.1 minutes of user time, and the
 shorter windows followed.
+
+23. A start-up that the leakage made unnecessary
+================================================
+
+The first core had a thin-oxide NMOS pair. Its leakage at VGS = 0 started
+the beta multiplier by itself within about 100 us at every corner, so the
+core never needed its start-up branch and no bench could tell a broken one.
+Its diode also sat only about 4 U_T into saturation. The pair is now thick
+oxide (unit 64 um by 1 um, eight units on R_S), whose VGS of about 0.5 V
+keeps it in weak inversion and far in saturation, and which holds the zero
+state until the start-up branch acts. With the start-up device held off
+(tests/faults/startup_slip.patch), bias_start reads 100 % at ss_cold, where
+the core never starts, while at tt, ss_hot and ff_hot the leakage of the
+thick-oxide pair still starts it within the bias-settle count (bias_start
+on the generator's schematic into the drawn bias_mirror and boost_leg).
+
+24. Eight channels without an operating point
+=============================================
+
+The first bank transients drove the channels' pd, reset and boost from the
+d_cosim sequencer from time zero. d_cosim has no defined output at the
+operating point, so eight channels' control buffers sat at half supply,
+gmin and source stepping failed, and ngspice fell back to a transient of
+10 us. That start is no operating point: the outputs sat at 0.38 V instead
+of 0.595 V and the ib nodes at 0.37 V instead of 0.43 V, and the first wake
+run read 217 mV. benches/bank_select.inc now holds the pins at fixed levels
+and ib_code at 7 until the sequencer's outputs are defined, and bank_wake
+and bank_req check that every output sits within 50 mV of half supply at
+the operating point before they print a figure.
+
+KLU, which runs the bank's transients in a third of the time of the
+default solver (7.5 against more than 16 minutes for one function run),
+found the operating point at the default reltol but not at 1e-4, nor at
+the abstol of 1e-15 that the channel's DC sweep of plus and minus 20 pA
+uses. The bank's transients run at the default reltol with KLU.
+
+25. Req of eight channels
+=========================
+
+The channel's req bench sweeps the input current by plus and minus 20 pA
+in DC at a reltol of 1e-5. On eight channels with the generator that
+sweep found no operating point with KLU, and ran for more than 10 minutes
+at tt with the default solver. bank_req therefore reads Req as the
+transimpedance at 0.1 Hz at the operating point with no input current,
+where Cf against 1 GOhm takes 0.1 % off it. At tt it gives 303.2 MOhm,
+against 302.8 MOhm from the DC slope of one channel on the generator
+(req_code bench, benches/bank_curves.toml). The operating point is found
+by source stepping at once, because gmin stepping never converges on the
+bank, which halves the run.
