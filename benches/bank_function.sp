@@ -40,9 +40,10 @@ cready ready_a 0 10f
 .param hold_pd=1 hold_reset=1 hold_boost=0 hand_over=5n code_hold=1u
 .include bank_select.inc
 
-* KLU takes a third of the time of the default solver on eight extracted
-* channels
-.options gmin=1e-15 method=gear klu
+* KLU, because it takes a third of the time of the default solver on eight
+* extracted channels, with a pivot threshold of 0.1 instead of 1e-3, at
+* which gmin stepping failed on near-singular pivots (design note 24)
+.options gmin=1e-15 method=gear klu pivrel=0.1
 
 .control
 set num_threads=1
@@ -85,20 +86,51 @@ let tz_1mhz_error_db = vecmax(error)
 print error
 print ready_at aggressor_pp tz_1mhz_error_db
 * 1 MHz at each quiet output over three periods from 11 us, against the
-* aggressor's own. The sums run over an even grid.
+* aggressor's own. The outputs still settle from the wake there, and a
+* drift over the window leaks into the 1 MHz sums, so each output loses
+* its straight-line fit over the window first. The sums run over an even
+* grid.
 linearize out0 out1 out2 out3 out4 out5 out6 out7
 let window = (time ge 11u) and (time lt 14u)
+let weight = mean(window)
 let phase = 2 * pi * 1meg * time
+let t_mean = mean(window * time) / weight
+let t_dev = time - t_mean
+let t_var = mean(window * t_dev * t_dev) / weight
 let tone = vector(8)
 let tone_db = vector(8)
-let tone[0] = 2 * sqrt(mean(window * v(out0) * cos(phase))^2 + mean(window * v(out0) * sin(phase))^2) / mean(window)
-let tone[1] = 2 * sqrt(mean(window * v(out1) * cos(phase))^2 + mean(window * v(out1) * sin(phase))^2) / mean(window)
-let tone[2] = 2 * sqrt(mean(window * v(out2) * cos(phase))^2 + mean(window * v(out2) * sin(phase))^2) / mean(window)
-let tone[3] = 2 * sqrt(mean(window * v(out3) * cos(phase))^2 + mean(window * v(out3) * sin(phase))^2) / mean(window)
-let tone[4] = 2 * sqrt(mean(window * v(out4) * cos(phase))^2 + mean(window * v(out4) * sin(phase))^2) / mean(window)
-let tone[5] = 2 * sqrt(mean(window * v(out5) * cos(phase))^2 + mean(window * v(out5) * sin(phase))^2) / mean(window)
-let tone[6] = 2 * sqrt(mean(window * v(out6) * cos(phase))^2 + mean(window * v(out6) * sin(phase))^2) / mean(window)
-let tone[7] = 2 * sqrt(mean(window * v(out7) * cos(phase))^2 + mean(window * v(out7) * sin(phase))^2) / mean(window)
+let x_mean = mean(window * v(out0)) / weight
+let slope = mean(window * t_dev * (v(out0) - x_mean)) / weight / t_var
+let rest = v(out0) - x_mean - slope * t_dev
+let tone[0] = 2 * sqrt(mean(window * rest * cos(phase))^2 + mean(window * rest * sin(phase))^2) / weight
+let x_mean = mean(window * v(out1)) / weight
+let slope = mean(window * t_dev * (v(out1) - x_mean)) / weight / t_var
+let rest = v(out1) - x_mean - slope * t_dev
+let tone[1] = 2 * sqrt(mean(window * rest * cos(phase))^2 + mean(window * rest * sin(phase))^2) / weight
+let x_mean = mean(window * v(out2)) / weight
+let slope = mean(window * t_dev * (v(out2) - x_mean)) / weight / t_var
+let rest = v(out2) - x_mean - slope * t_dev
+let tone[2] = 2 * sqrt(mean(window * rest * cos(phase))^2 + mean(window * rest * sin(phase))^2) / weight
+let x_mean = mean(window * v(out3)) / weight
+let slope = mean(window * t_dev * (v(out3) - x_mean)) / weight / t_var
+let rest = v(out3) - x_mean - slope * t_dev
+let tone[3] = 2 * sqrt(mean(window * rest * cos(phase))^2 + mean(window * rest * sin(phase))^2) / weight
+let x_mean = mean(window * v(out4)) / weight
+let slope = mean(window * t_dev * (v(out4) - x_mean)) / weight / t_var
+let rest = v(out4) - x_mean - slope * t_dev
+let tone[4] = 2 * sqrt(mean(window * rest * cos(phase))^2 + mean(window * rest * sin(phase))^2) / weight
+let x_mean = mean(window * v(out5)) / weight
+let slope = mean(window * t_dev * (v(out5) - x_mean)) / weight / t_var
+let rest = v(out5) - x_mean - slope * t_dev
+let tone[5] = 2 * sqrt(mean(window * rest * cos(phase))^2 + mean(window * rest * sin(phase))^2) / weight
+let x_mean = mean(window * v(out6)) / weight
+let slope = mean(window * t_dev * (v(out6) - x_mean)) / weight / t_var
+let rest = v(out6) - x_mean - slope * t_dev
+let tone[6] = 2 * sqrt(mean(window * rest * cos(phase))^2 + mean(window * rest * sin(phase))^2) / weight
+let x_mean = mean(window * v(out7)) / weight
+let slope = mean(window * t_dev * (v(out7) - x_mean)) / weight / t_var
+let rest = v(out7) - x_mean - slope * t_dev
+let tone[7] = 2 * sqrt(mean(window * rest * cos(phase))^2 + mean(window * rest * sin(phase))^2) / weight
 let tone_db = 20 * log10(tone / tone[3])
 let xtalk_db = vecmax((vector(8) ne 3) * tone_db - (vector(8) eq 3) * 1000)
 print tone_db

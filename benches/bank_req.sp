@@ -49,20 +49,20 @@ isense_b sense_b 0 dc -1u ac 1
 xsense_a sense_a sense_a 0 0 sg13_lv_nmos w=1u l=1u ng=1
 xsense_b sense_b sense_b 0 0 sg13_lv_nmos w=1u l=1u ng=1
 
-.options gmin=1e-15 method=gear klu
+* KLU with a pivot threshold of 0.1 instead of 1e-3, because with the
+* default one gmin stepping failed on near-singular pivots (design note 24)
+.options gmin=1e-15 method=gear klu pivrel=0.1
 
 .nodeset v(xbank.xch0.vcm)={vdd/2} v(out0)={vdd/2} v(in0)={vdd/2} v(xbank.xch1.vcm)={vdd/2} v(out1)={vdd/2} v(in1)={vdd/2} v(xbank.xch2.vcm)={vdd/2} v(out2)={vdd/2} v(in2)={vdd/2} v(xbank.xch3.vcm)={vdd/2} v(out3)={vdd/2} v(in3)={vdd/2} v(xbank.xch4.vcm)={vdd/2} v(out4)={vdd/2} v(in4)={vdd/2} v(xbank.xch5.vcm)={vdd/2} v(out5)={vdd/2} v(in5)={vdd/2} v(xbank.xch6.vcm)={vdd/2} v(out6)={vdd/2} v(in6)={vdd/2} v(xbank.xch7.vcm)={vdd/2} v(out7)={vdd/2} v(in7)={vdd/2}
 
 .control
 set num_threads=1
 
-* Gmin stepping does not converge on eight channels with the generator,
-* while source stepping does, so the operating point goes to it at once.
-* Where that fails too, ngspice falls back to a transient of 10 us, whose
-* outputs are still far from half supply. Each code's operating point is
-* therefore checked before its Req is printed, and the check is kept in a
-* variable because the analysis that follows starts a plot of its own.
-optran 1 0 1 100n 10u 0
+* Where gmin and source stepping fail, ngspice falls back to a transient
+* of 10 us, whose outputs are still far from half supply. Each code's
+* operating point is therefore checked before its Req is printed, and the
+* check is kept in a variable because the analysis that follows starts a
+* plot of its own.
 let supply = @vsupply[dc]
 let half = supply / 2
 

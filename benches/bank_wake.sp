@@ -44,9 +44,9 @@ cready ready_a 0 10f
 bhalf half 0 v={vdd/2}
 
 * KLU, because it takes a third of the time of the default solver on eight
-* extracted channels. With KLU the operating point converges at the
-* default reltol but not at 1e-4.
-.options gmin=1e-15 method=gear klu
+* extracted channels, with a pivot threshold of 0.1 instead of 1e-3, at
+* which gmin stepping failed on near-singular pivots (design note 24)
+.options gmin=1e-15 method=gear klu pivrel=0.1
 
 .control
 set num_threads=1

@@ -391,11 +391,17 @@ and ib_code at 7 until the sequencer's outputs are defined, and bank_wake
 and bank_req check that every output sits within 50 mV of half supply at
 the operating point before they print a figure.
 
-KLU, which runs the bank's transients in a third of the time of the
-default solver (7.5 against more than 16 minutes for one function run),
-found the operating point at the default reltol but not at 1e-4, nor at
-the abstol of 1e-15 that the channel's DC sweep of plus and minus 20 pA
-uses. The bank's transients run at the default reltol with KLU.
+KLU runs the bank's transients in a third of the time of the default
+solver (7.5 against more than 16 minutes for one function run at tt). With
+its default pivot threshold (pivrel of 1e-3) it still found no operating
+point at ss_cold, at ss_hot and ff_hot with the pins held ACTIVE, nor in
+the mismatch samples, while the default solver did. Gmin stepping met
+singular pivots at nodes inside the kit's MOS models and the channels'
+buffers. 1e11 Ohm from every node to ground let it converge, but moved Req
+at ss_cold from 340.7 to 317.2 MOhm, so it was dropped. A pivot threshold of
+0.1 makes gmin stepping converge with KLU, and Req at ss_cold then agrees
+with the default solver (340.75 against 340.75 MOhm). Every bank deck runs
+KLU with pivrel = 0.1.
 
 25. Req of eight channels
 =========================
@@ -407,6 +413,5 @@ at tt with the default solver. bank_req therefore reads Req as the
 transimpedance at 0.1 Hz at the operating point with no input current,
 where Cf against 1 GOhm takes 0.1 % off it. At tt it gives 303.2 MOhm,
 against 302.8 MOhm from the DC slope of one channel on the generator
-(req_code bench, benches/bank_curves.toml). The operating point is found
-by source stepping at once, because gmin stepping never converges on the
-bank, which halves the run.
+(req_code bench, benches/bank_curves.toml), and at ss_cold 340.7 MOhm
+against 340.1 MOhm from that bench at 0 C.

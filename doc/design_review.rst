@@ -228,10 +228,11 @@ the next table.
        (-31.8 dB, stretch).
 
 The findings of the review of the bank plan (eight channels with a shared
-bias generator) are listed in the next table. Findings 15, 16, 18 and 19
-concern the bank, whose generator, sequencer and benches are not built yet
-(the row ``bank`` of signoff/pending). Finding 17 and part of finding 16
-concern the channel itself and are repaired in it.
+bias generator) are listed in the next table. Findings 15, 16 and 19 are
+answered by the bank's generator, sequencer and benches (signoff/bank.toml).
+Finding 18 waits for the drawn bank (the row ``bank_layout`` of
+signoff/pending). Finding 17 and part of finding 16 concern the channel
+itself and are repaired in it.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +257,14 @@ concern the channel itself and are repaired in it.
        cycles after rst_n is released and after every change of ib_code.
        bias_start measures the generator sinks with the ib wires as loads,
        at codes 0, 7 and 15 and supply ramps of 1 us and 1 ms.
-     - bias_start and bank_sequencer (bank, not built yet)
+     - bias_start at every corner, on the generator's schematic into the
+       drawn bias_mirror and boost_leg with the estimated ib wires, reading
+       the generator sinks' currents against an operating point of the
+       running core: the last sink settles within 5 % after 978 to 2449 us
+       (code 0 after a 1 us ramp, ss_cold the slowest), inside the count of
+       3.28 ms. The bank_sequencer bench covers a code change in SLEEP and
+       in ACTIVE, sleep rising and falling during the count and bias_exp of
+       0 and 15.
    * - 16
      - CI time of eight extracted channels with the routed sequencer
      - A 30 us transient of one channel with the routed sequencer took
@@ -274,7 +282,9 @@ concern the channel itself and are repaired in it.
        the sequencer in d_cosim, and the mismatch samples of bank_req run
        at code 7 alone.
      - The channel's supply bench; the time of the whole CI run in the
-       README. The bank's part comes with the bank.
+       README. The bank's transients hold the pins at the operating point,
+       run with KLU and the d_cosim sequencer, and bank_supply makes one
+       window a point with the routed sequencer (design notes 24 and 25).
    * - 17
      - The channel's ibias pin runs out of compliance at ss_cold
      - The pin enters through XSI (2 um by 0.13 um, gate at vdd) above the
@@ -309,8 +319,15 @@ concern the channel itself and are repaired in it.
      - The pair's drains are held equal (cascodes or a matched load) and
        the pair stays in weak inversion. The window is judged at code 7,
        and codes 0 and 15 are printed with no limit.
-     - bank_req at every corner and bias_start at both supply ends (bank,
-       not built yet)
+     - bank_req at every corner and in 10 mismatch samples at ss_cold and
+       ss_hot; bias_start at every corner. The pair is thick oxide (VGS
+       about 0.5 V, weak inversion) under lv cascodes, and the bias_gen
+       bench gives a drain difference of 8.3 mV at tt and an I_B ratio of
+       1.252 to 1.254 from 0 to 70 C, so U_T/I_B moves by +0.2 to +0.4 %
+       over the corners. One
+       channel on the generator moves by -1.4 % from 0 to 70 C at ss and
+       1.08 V, against +22.9 % on a fixed 2 nA (req_temperature of
+       benches/bank_curves.toml, extracted channel, generator schematic).
 
 Two further faults were found on the extraction of the drawn channel once
 its bias pins were fed as the bank will feed them. They are listed in the
