@@ -57,7 +57,7 @@ xseq clk_a rst_n_a sleep_a
 
 * 0.1 fF and 1e15 Ohm from every node to ground, because the stacked nodes
 * inside the standard cells float while both of their transistors are off
-.options gmin=1e-15 method=gear reltol=1e-4 cshunt=1e-16 rshunt=1e15 klu pivrel=0.1
+.options gmin=1e-15 method=gear cshunt=1e-16 rshunt=1e15 klu pivrel=0.1
 
 .control
 set num_threads=1

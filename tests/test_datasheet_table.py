@@ -87,6 +87,27 @@ def test_written_between_markers(tmp_path):
     assert "   * - gain at 1 MHz" in text
 
 
+def test_named_table_leaves_the_other(tmp_path):
+    datasheet = tmp_path / "sheet.rst"
+    text = (CASES / "datasheet_sheet.rst").read_text()
+    datasheet.write_text(text + "\n.. bank-table-start\n\nold bank table\n\n.. bank-table-end\n")
+    assert sheet.main([str(datasheet), "--values", f"A={VALUES}", "--run", "A=signoff run",
+                       "--limits", str(LIMITS), "--table", "bank"]) == 0
+    written = datasheet.read_text()
+    assert "old bank table" not in written
+    assert "old table" in written
+    assert written.count("   * - gain at 1 MHz") == 1
+
+
+def test_unknown_table_name_fails(tmp_path):
+    datasheet = tmp_path / "sheet.rst"
+    shutil.copy(CASES / "datasheet_sheet.rst", datasheet)
+    before = datasheet.read_text()
+    assert sheet.main([str(datasheet), "--values", f"A={VALUES}", "--run", "A=run",
+                       "--limits", str(LIMITS), "--table", "bank"]) == 1
+    assert datasheet.read_text() == before
+
+
 def test_missing_values_file(tmp_path):
     with pytest.raises(sheet.TableError, match="no such file"):
         sheet.read_values(tmp_path / "values.csv")

@@ -18,8 +18,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-START = ".. electrical-table-start"
-END = ".. electrical-table-end"
+# markers of a table named NAME: ".. NAME-table-start" and ".. NAME-table-end"
+TABLE = "electrical"
 
 # where a row's figure comes from, where the netlist column alone can't say
 SOURCE = {
@@ -36,6 +36,22 @@ SOURCE = {
     "flow_violations": "routed netlist",
     "flow_slack_slow": "routed netlist",
     "flow_slack_fast": "routed netlist",
+    "bank_function_tt":       "eight extracted channels, generator schematic",
+    "bank_function":          "eight extracted channels, generator schematic",
+    "bank_crosstalk":         "eight extracted channels, generator schematic",
+    "bank_req_low":           "eight extracted channels, generator schematic",
+    "bank_req_high":          "eight extracted channels, generator schematic",
+    "bank_req_low_mismatch":  "eight extracted channels, generator schematic",
+    "bank_req_high_mismatch": "eight extracted channels, generator schematic",
+    "bank_wake":              "eight extracted channels, generator schematic",
+    "bank_active":            "eight extracted channels, generator schematic, logic from the kit's SPICE",
+    "bank_sleep":             "eight extracted channels, generator schematic, logic from the kit's SPICE",
+    "bias_start":             "generator schematic into the extracted bias_mirror and boost_leg",
+    "bank_sequencer_bench":   "RTL in Icarus",
+    "bank_sequencer_reset":   "RTL in Icarus",
+    "bank_flow_violations":   "routed netlist",
+    "bank_flow_slack_slow":   "routed netlist",
+    "bank_flow_slack_fast":   "routed netlist",
 }
 NETLIST = {"configured": "extraction", "schematic": "schematic"}
 
@@ -46,6 +62,11 @@ CONDITIONS = {
     "flow_violations": "slow and fast Liberty",
     "flow_slack_slow": "slow Liberty, 1.08 V, 125 C",
     "flow_slack_fast": "fast Liberty, 1.32 V, -40 C",
+    "bank_sequencer_bench": "Icarus",
+    "bank_sequencer_reset": "Icarus",
+    "bank_flow_violations": "slow and fast Liberty",
+    "bank_flow_slack_slow": "slow Liberty, 1.08 V, 125 C",
+    "bank_flow_slack_fast": "fast Liberty, 1.32 V, -40 C",
 }
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
@@ -231,11 +252,12 @@ def table(runs, labels, limits):
     return lines
 
 
-def replace_between(text, lines):
-    if text.count(START) != 1 or text.count(END) != 1 or text.index(START) > text.index(END):
-        raise TableError("the datasheet needs one start and one end marker, in that order")
-    head = text[:text.index(START) + len(START)]
-    tail = text[text.index(END):]
+def replace_between(text, lines, name=TABLE):
+    start, end = f".. {name}-table-start", f".. {name}-table-end"
+    if text.count(start) != 1 or text.count(end) != 1 or text.index(start) > text.index(end):
+        raise TableError(f"the datasheet needs one start and one end marker of table {name}, in that order")
+    head = text[:text.index(start) + len(start)]
+    tail = text[text.index(end):]
     note = ["", "", "..  The table below is written by tools/datasheet_table.py; edit the runs, not the table.", ""]
     return head + "\n".join(note + lines) + "\n" + tail
 
@@ -256,6 +278,7 @@ def main(argv=None):
     parser.add_argument("--values", action="append", default=[], help="LABEL=values.csv, later ones win")
     parser.add_argument("--run", action="append", default=[], help="LABEL=what the run was")
     parser.add_argument("--limits", action="append", default=[], help="TOML file with [[spec]] rows")
+    parser.add_argument("--table", default=TABLE, help="name in the markers of the table to write")
     args = parser.parse_args(argv)
     try:
         if not args.values or not args.limits:
@@ -266,7 +289,7 @@ def main(argv=None):
         path = Path(args.datasheet)
         if not path.is_file():
             raise TableError(f"{path}: no such file")
-        path.write_text(replace_between(path.read_text(), lines))
+        path.write_text(replace_between(path.read_text(), lines, args.table))
     except (TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1
