@@ -41,6 +41,27 @@ vcode1 ibc1 0 {vdd}
 vcode2 ibc2 0 {vdd}
 vcode3 ibc3 0 0
 
+* DC probes. Each B-source's small-signal current is the DC voltage of its
+* output times the unit AC at node unit, so the AC run reads every output's
+* operating point without an operating point of its own.
+vunit unit 0 dc 0 ac 1
+bdc0 0 dc0 i = v(out0) * v(unit)
+rdc0 dc0 0 1
+bdc1 0 dc1 i = v(out1) * v(unit)
+rdc1 dc1 0 1
+bdc2 0 dc2 i = v(out2) * v(unit)
+rdc2 dc2 0 1
+bdc3 0 dc3 i = v(out3) * v(unit)
+rdc3 dc3 0 1
+bdc4 0 dc4 i = v(out4) * v(unit)
+rdc4 dc4 0 1
+bdc5 0 dc5 i = v(out5) * v(unit)
+rdc5 dc5 0 1
+bdc6 0 dc6 i = v(out6) * v(unit)
+rdc6 dc6 0 1
+bdc7 0 dc7 i = v(out7) * v(unit)
+rdc7 dc7 0 1
+
 * Mismatch sensor. The two bench diodes are equal unless the run draws a
 * mismatch sample, and codes 0 and 15 are solved only when they are equal,
 * so that the mismatch samples run at code 7 alone.
@@ -60,40 +81,37 @@ set num_threads=1
 
 * Where gmin and source stepping fail, ngspice falls back to a transient
 * of 10 us, whose outputs are still far from half supply. Each code's
-* operating point is therefore checked before its Req is printed, and the
-* check is kept in a variable because the analysis that follows starts a
-* plot of its own.
+* operating point is therefore checked, from the DC probes, before its Req
+* is printed.
 let supply = @vsupply[dc]
 let half = supply / 2
 
 * code 7, and the sensor's two small-signal resistances
-op
-let offset = vector(8)
-let offset[0] = abs(v(out0) - half)
-let offset[1] = abs(v(out1) - half)
-let offset[2] = abs(v(out2) - half)
-let offset[3] = abs(v(out3) - half)
-let offset[4] = abs(v(out4) - half)
-let offset[5] = abs(v(out5) - half)
-let offset[6] = abs(v(out6) - half)
-let offset[7] = abs(v(out7) - half)
-let code7_offset_mv = 1000 * vecmax(offset)
-set code7_offset = "$&code7_offset_mv"
-print code7_offset_mv
 ac lin 1 0.1 0.1
+let offset = vector(8)
 let req = vector(8)
+let offset[0] = abs(mag(v(dc0)) - half)
 let req[0] = mag(v(out0)) / 1e6
+let offset[1] = abs(mag(v(dc1)) - half)
 let req[1] = mag(v(out1)) / 1e6
+let offset[2] = abs(mag(v(dc2)) - half)
 let req[2] = mag(v(out2)) / 1e6
+let offset[3] = abs(mag(v(dc3)) - half)
 let req[3] = mag(v(out3)) / 1e6
+let offset[4] = abs(mag(v(dc4)) - half)
 let req[4] = mag(v(out4)) / 1e6
+let offset[5] = abs(mag(v(dc5)) - half)
 let req[5] = mag(v(out5)) / 1e6
+let offset[6] = abs(mag(v(dc6)) - half)
 let req[6] = mag(v(out6)) / 1e6
+let offset[7] = abs(mag(v(dc7)) - half)
 let req[7] = mag(v(out7)) / 1e6
-let sense = abs(mag(v(sense_a)) - mag(v(sense_b))) / mag(v(sense_a))
+let code7_offset_mv = 1000 * vecmax(offset)
 print req
+print code7_offset_mv
+let sense = abs(mag(v(sense_a)) - mag(v(sense_b))) / mag(v(sense_a))
 print sense
-if $code7_offset lt 50
+if code7_offset_mv lt 50
   let req_min_mohm = vecmin(req)
   let req_max_mohm = vecmax(req)
   print req_min_mohm req_max_mohm
@@ -102,31 +120,29 @@ end
 * code 15 in the nominal run alone, the least Req of the eight
 if sense lt 1e-6
   alter vcode3 dc = $&supply
-  op
-  let offset = vector(8)
-  let offset[0] = abs(v(out0) - half)
-  let offset[1] = abs(v(out1) - half)
-  let offset[2] = abs(v(out2) - half)
-  let offset[3] = abs(v(out3) - half)
-  let offset[4] = abs(v(out4) - half)
-  let offset[5] = abs(v(out5) - half)
-  let offset[6] = abs(v(out6) - half)
-  let offset[7] = abs(v(out7) - half)
-  let code15_offset_mv = 1000 * vecmax(offset)
-  set code15_offset = "$&code15_offset_mv"
-  print code15_offset_mv
   ac lin 1 0.1 0.1
+  let offset = vector(8)
   let req = vector(8)
+  let offset[0] = abs(mag(v(dc0)) - half)
   let req[0] = mag(v(out0)) / 1e6
+  let offset[1] = abs(mag(v(dc1)) - half)
   let req[1] = mag(v(out1)) / 1e6
+  let offset[2] = abs(mag(v(dc2)) - half)
   let req[2] = mag(v(out2)) / 1e6
+  let offset[3] = abs(mag(v(dc3)) - half)
   let req[3] = mag(v(out3)) / 1e6
+  let offset[4] = abs(mag(v(dc4)) - half)
   let req[4] = mag(v(out4)) / 1e6
+  let offset[5] = abs(mag(v(dc5)) - half)
   let req[5] = mag(v(out5)) / 1e6
+  let offset[6] = abs(mag(v(dc6)) - half)
   let req[6] = mag(v(out6)) / 1e6
+  let offset[7] = abs(mag(v(dc7)) - half)
   let req[7] = mag(v(out7)) / 1e6
+  let code15_offset_mv = 1000 * vecmax(offset)
   print req
-  if $code15_offset lt 50
+  print code15_offset_mv
+  if code15_offset_mv lt 50
     let req_code15_mohm = vecmin(req)
     print req_code15_mohm
   end
