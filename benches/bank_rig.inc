@@ -5,17 +5,12 @@
 .include ../spice/bank.spice
 .include bank_wire.inc
 
-* supplies, each through 0.5 Ohm and 1 nH of the shared rails. Each
-* inductor has 10 Ohm across it, which leaves it alone below 1 GHz and damps
-* the edges of the routed sequencer's cells, at which the transient stopped
-* with the timestep too small at the inductor's node.
+* supplies, each through 0.5 Ohm and 1 nH of the shared rails
 vsupply vdd_s 0 {vdd}
 rvdd vdd_s vdd_l 0.5
 lvdd vdd_l vdd 1n
-rdamp_vdd vdd_l vdd 10
 rvss vss vss_l 0.5
 lvss vss_l 0 1n
-rdamp_vss vss_l 0 10
 
 * probes through 1 pF, one meter each, outputs loaded by 1 pF
 vmeas0 src0 in_c0 0

@@ -54,13 +54,17 @@ xwp6 ipg6 ibias_load vss bank_wire length={wire6}
 xwb7 ibg7 ib_load vss bank_wire length={wire7}
 xwp7 ipg7 ibias_load vss bank_wire length={wire7}
 
-* Two runs, as in the channel's supply bench. The first holds sleep high
-* from the start. The second holds sleep low, and with counts of 0 and a
-* bias-settle count of one cycle the sequencer reaches ACTIVE within a few
-* cycles of the reset release, while bench switches hold the pins at their
-* ACTIVE levels from the operating point on. At 0.5 us the sequencer takes
-* the pins over.
-.param active=0
+* One of two runs, as in the channel's supply bench. The sleep run holds
+* sleep high from the start. The ACTIVE run holds sleep low, and with
+* counts of 0 and a bias-settle count of one cycle the sequencer reaches
+* ACTIVE within a few cycles of the reset release, while bench switches hold
+* the pins at their ACTIVE levels from the operating point on. The code
+* register loads three edges after the reset release, the count ends one
+* edge later and pd falls three edges after that, at 0.71 us, so the
+* sequencer takes the pins over at 0.75 us. bank_sleep is judged at 1.32 V and
+* bank_active at 1.2 V, and each run takes about 6 minutes, so the deck
+* makes the sleep run above 1.25 V and the ACTIVE run below.
+.param active={vdd < 1.25 ? 1 : 0}
 vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
 vrst rst_n_s 0 pulse(0 {vdd} 100n 1n 1n 1 2)
 vslp sleep_s 0 {vdd * (1 - active)}
@@ -87,9 +91,9 @@ xseq clk_a rst_n_a sleep_a
 + pd_a boost_a reset_a ready_a vdd vss bank_sequencer
 
 * the pins held at SLEEP levels until 5 ns in the sleep run and at ACTIVE
-* levels until 0.5 us in the ACTIVE run, then the sequencer's
+* levels until 0.75 us in the ACTIVE run, then the sequencer's
 .param hold_pd={1 - active} hold_reset={1 - active} hold_boost=0
-.param hand_over={5n + active * 0.495u} code_hold=1u
+.param hand_over={5n + active * 0.745u} code_hold=1u
 .include bank_select.inc
 
 * 0.1 fF and 1e15 Ohm from every node to ground, because the stacked nodes
@@ -105,6 +109,9 @@ save vsupply#branch vch0#branch ready_a pd_a out0 xch0.vcm xch0.vcm_ret vdd
 * Window averages come from the running charge, read at exact times. The
 * supply source's current flows into its positive node, so the bank's
 * current is its negative, and channel 0's meter reads its own current.
+
+let supply = @vsupply[dc]
+if supply gt 1.25
 
 * sleep run, six clock periods from 0.6 us, after the code register has
 * loaded and the count of one cycle has ended
@@ -132,18 +139,18 @@ if sleep_right and sleep_settled
   print idd_sleep_na
 end
 
-* ACTIVE run, six clock periods from 0.6 us
-alterparam active=1
-reset
-tran 1n 1.2u 0 5n
+else
+
+* ACTIVE run, six clock periods from 0.8 us
+tran 1n 1.4u 0 5n
 let charge = integ(-i(vsupply) + 7 * i(vch0))
-meas tran ready_min min v(ready_a) from=0.6u to=1.2u
-meas tran pd_active_max max v(pd_a) from=0.6u to=1.2u
-meas tran q_active_from find charge at=0.6u
-meas tran q_active_mid find charge at=0.9u
-meas tran q_active_to find charge at=1.2u
+meas tran ready_min min v(ready_a) from=0.8u to=1.4u
+meas tran pd_active_max max v(pd_a) from=0.8u to=1.4u
+meas tran q_active_from find charge at=0.8u
+meas tran q_active_mid find charge at=1.1u
+meas tran q_active_to find charge at=1.4u
 let vcm_offset = abs(v(xch0.vcm) - v(xch0.vcm_ret))
-meas tran vcm_offset_max max vcm_offset from=0.6u to=1.2u
+meas tran vcm_offset_max max vcm_offset from=0.8u to=1.4u
 let idd_active_first = (q_active_mid - q_active_from) / 0.3u
 let idd_active_last = (q_active_to - q_active_mid) / 0.3u
 let active_ua = (q_active_to - q_active_from) / 0.6u * 1e6 / 8
@@ -160,6 +167,7 @@ print active_right active_settled
 if active_right and active_settled
   let idd_active_ua = active_ua
   print idd_active_ua
+end
 end
 .endc
 .end

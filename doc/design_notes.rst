@@ -415,3 +415,28 @@ where Cf against 1 GOhm takes 0.1 % off it. At tt it gives 303.2 MOhm,
 against 302.8 MOhm from the DC slope of one channel on the generator
 (req_code bench, benches/bank_curves.toml), and at ss_cold 340.7 MOhm
 against 340.1 MOhm from that bench at 0 C.
+
+26. The bank's supply bench
+===========================
+
+The first supply deck held all eight extracted channels with the routed
+bank_sequencer (293 cells, 46 flops) and took about 9 minutes for each
+microsecond of transient. With KLU the transient stopped at the first cell
+edges after the reset release with the timestep too small, at the node
+between the supply's resistor and its inductor, with either pivot threshold
+and with 10 Ohm across the inductor. The 10 Ohm in the other bank decks in
+turn cost the ACTIVE operating point of bank_wake at ff_hot, so it was taken
+out of them. bank_supply now simulates channel 0 with its wires, the
+generator with its seven other slices into loads at channel 0's pin
+voltages, and the routed sequencer, with the default solver at a reltol of
+1e-4 and the 10 Ohm across its own inductors. At tt the channels are
+identical, so the bank's current is the supply's current plus seven times
+channel 0's own meter. Its first ACTIVE run handed the pins to the
+sequencer at 0.5 us as the channel's deck does, but bank_sequencer reaches
+ACTIVE only after the code register, the count and the synchronizer (0.71
+us), so the channel slept and woke again inside the window. The pins are
+now handed over at 0.75 us and the window runs from 0.8 us. The sleep
+window starts at 0.6 us, after the count of one cycle, because from 0.4 us
+its halves differed by 536 nA. Each run takes about 6 minutes, so the deck
+makes the sleep run above 1.25 V, where bank_sleep is judged, and the
+ACTIVE run below.
