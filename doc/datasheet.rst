@@ -1032,4 +1032,378 @@ silicon. The simulations leave out the following.
   has begun to bend.
 - The bias currents ib and ibias come from PMOS mirrors on the channel's own
   vdd, fed by ideal references of 2 nA and 10 uA. A generator on the chip
-  adds its own spread and noise, which these benches leave out.
+  adds its own spread and noise, which these benches leave out. Section 10
+  runs eight channels on the bank's generator.
+
+10. Bank of eight channels
+==========================
+
+The bank places eight channels beside one bias generator ``bias_gen`` and
+one sequencer ``bank_sequencer``. The generator's weak-inversion beta
+multiplier makes I_P = U_T ln(8)/R_S from fourteen rppd units, and each
+channel receives its own I_B = (ib_code + 1)/8 x 2 nA at 27 C and its own
+10 uA of ibias from PMOS slices, both proportional to absolute temperature.
+U_T then cancels in Req, which follows an rppd resistance. The core and the
+I_B path stay on in sleep, and the ibias path follows pd. The sequencer
+holds SLEEP for 2^bias_exp clock cycles after rst_n and after every change
+of ib_code, because each channel's ib node charges at I_B alone.
+
+The generator and the bank are not drawn yet. Every bank bench runs the
+eight channels on the extraction of the drawn channel and the generator from
+its schematic, with each ib and ibias wire as an estimated pi section
+(Metal2 between two vss shields, 0.17 fF/um and 0.3 Ohm/um, 157 to
+1648 um), and the supplies through 0.5 Ohm and 1 nH each. The runs named in
+this section are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Run
+     - What was run
+     - Netlist
+   * - B
+     - ``signoff run signoff/bank.toml`` of ``.ci/run`` on a clean clone at
+       commit c20baef, 2026-12-25
+     - eight extracted channels, generator schematic
+   * - C
+     - ``make bank_curves`` (benches/bank_curves.toml) at commit 0f44070,
+       on the generator of commit 0b1e9e9, whose I_B path is that of the
+       bank in run B (the later change of the ibias sink from 26 to 25
+       units does not enter I_B)
+     - one extracted channel on the generator schematic, one on bench
+       mirrors
+   * - D
+     - ``signoff sim benches/generator.toml bias_gen`` at each corner, at
+       commit 17df324
+     - generator schematic into bench loads
+
+10.1 Electrical characteristics
+-------------------------------
+
+The rows of the bank are given in the following table, with the least,
+typical (tt) and greatest value over the corners of section 4 (run B).
+bank_crosstalk is the project's own row.
+
+.. bank-table-start
+
+..  The table below is written by tools/datasheet_table.py; edit the runs, not the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 15 8 8 8 8 11 10 6
+
+   * - Parameter
+     - Conditions
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - Limit
+     - Source
+     - Run
+   * - worst channel's transimpedance at 1 MHz against 1/(2 pi f 500 fF) after the sequencer wakes all eight, on-chip bias
+     - tt
+     - 0.140
+     - 0.140
+     - 0.140
+     - dB
+     - at most 1.5
+     - eight extracted channels, generator schematic
+     - B
+   * - worst channel's transimpedance at 1 MHz against 1/(2 pi f 500 fF) after the sequencer wakes all eight, on-chip bias
+     - every corner
+     - 0.140
+     - 0.140
+     - 0.975
+     - dB
+     - at most 1.5
+     - eight extracted channels, generator schematic
+     - B
+   * - least Req of the eight channels at the nominal ib_code, untrimmed, from the on-chip generator
+     - every corner
+     - 234
+     - 303
+     - 341
+     - MOhm
+     - at least 100
+     - eight extracted channels, generator schematic
+     - B
+   * - greatest Req of the eight channels at the nominal ib_code, untrimmed, from the on-chip generator
+     - every corner
+     - 234
+     - 303
+     - 342
+     - MOhm
+     - at most 1000
+     - eight extracted channels, generator schematic
+     - B
+   * - least Req of the eight channels at the nominal ib_code in every mismatch sample
+     - ss_cold, ss_hot, 20 mismatch samples
+     - 290
+     - -
+     - 332
+     - MOhm
+     - at least 100
+     - eight extracted channels, generator schematic
+     - B
+   * - greatest Req of the eight channels at the nominal ib_code in every mismatch sample
+     - ss_cold, ss_hot, 20 mismatch samples
+     - 338
+     - -
+     - 419
+     - MOhm
+     - at most 1000
+     - eight extracted channels, generator schematic
+     - B
+   * - worst channel's output against its DC operating point 20 us after power-down is released, no input, sequencer acting, on-chip bias
+     - every corner
+     - 0.258
+     - 0.433
+     - 2.10
+     - mV
+     - at most 5
+     - eight extracted channels, generator schematic
+     - B
+   * - active supply current per channel, the generator and the logic shared among eight
+     - tt
+     - 560
+     - 560
+     - 560
+     - uA
+     - at most 1200
+     - eight extracted channels, generator schematic, logic from the kit's SPICE
+     - B
+   * - power-down supply current per channel at 70 C, the generator and the logic shared among eight
+     - tt, temp 70, vdd 1.32
+     - 590
+     - 590
+     - 590
+     - nA
+     - at most 1000
+     - eight extracted channels, generator schematic, logic from the kit's SPICE
+     - B
+   * - largest error of any channel's generator-sink current against its final value at the end of the bias-settle count, after supply ramps of 1 us and 1 ms, ib_code 0, 7 and 15
+     - every corner
+     - 0.000123
+     - 0.000123
+     - 0.00533
+     - %
+     - at most 5
+     - generator schematic into the extracted bias_mirror and boost_leg
+     - B
+   * - failures of the self-checking bank sequencer bench
+     - Icarus
+     - 0
+     - 0
+     - 0
+     - 
+     - at most 0
+     - RTL in Icarus
+     - B
+   * - bank sequencer outputs unknown after reset in Icarus
+     - Icarus
+     - 0
+     - 0
+     - 0
+     - 
+     - at most 0
+     - RTL in Icarus
+     - B
+   * - routing, antenna and electrical violations of the bank sequencer after the stock OpenROAD flow
+     - slow and fast Liberty
+     - 0
+     - 0
+     - 0
+     - 
+     - at most 0
+     - routed netlist
+     - B
+   * - worst setup or hold slack of the bank sequencer at the slow corner with a 5% derate
+     - slow Liberty, 1.08 V, 125 C
+     - 0.403
+     - 0.403
+     - 0.403
+     - ns
+     - at least 0
+     - routed netlist
+     - B
+   * - worst setup or hold slack of the bank sequencer at the fast corner with a 5% derate
+     - fast Liberty, 1.32 V, -40 C
+     - 0.136
+     - 0.136
+     - 0.136
+     - ns
+     - at least 0
+     - routed netlist
+     - B
+   * - 1 MHz at the worst quiet output against the aggressor's 0.4 Vpp, channel 3 driven alone after the sequencer wakes all eight
+     - every corner
+     - -70.1
+     - -69.2
+     - -68.0
+     - dB
+     - at most -60
+     - eight extracted channels, generator schematic
+     - B
+
+The runs named in the last column are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Run
+     - Command and netlist
+   * - B
+     - signoff run signoff/bank.toml of .ci/run on a clean clone at commit c20baef
+.. bank-table-end
+
+10.2 Req against temperature
+----------------------------
+
+Req of one channel on the generator at code 7 is plotted against
+temperature beside one on a fixed 2 nA, both at ss and 1.08 V with the wcs
+passives (run C). On the generator Req falls from 340.1 to 335.3 MOhm
+(-1.4 %) from 0 to 70 C, and on the fixed 2 nA it rises from 285.5 to
+350.7 MOhm (+22.9 %). The generator's I_B rises by 1.252 to 1.254 times over
+the same range at every corner (run D).
+
+.. image:: plots/bank_req_temperature.png
+
+10.3 Req against ib_code
+------------------------
+
+Req of one channel on the generator is plotted against ib_code at tt (run
+C). Codes 2 to 15 fall inside the window of 100 MOhm to 1 GOhm, from
+798.9 MOhm at code 2 to 152.1 MOhm at code 15. Code 0 gives 2277 MOhm and
+code 1 1187 MOhm. In run C Req is the slope of the output over plus and
+minus 20 pA, which at code 0 spans about 46 mV and is a chord of the
+super-linear curve rather than its slope at zero.
+
+.. image:: plots/bank_req_code.png
+
+10.4 Bias settle
+----------------
+
+The generator's sinks in each channel settle after power-up as given in the
+next table (bias_start, run B): the time after the supply ramp at which the
+last of the sixteen gen1 and gen2 sinks comes within 5 % of its final
+current, and the largest error at the end of the count of 2^15 cycles at
+10 MHz (3.28 ms). Each is the worst of ramps of 1 us and 1 ms and codes 0, 7
+and 15, and code 0 after the 1 us ramp is the slowest at every corner. The
+final current comes from an operating point of the powered bank at the same
+code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Last sink within 5 %
+     - Error at the end of the count
+     - Limit of the error
+   * - tt
+     - 1688 us
+     - 0.00012 %
+     - 5 %
+   * - ss_cold
+     - 2449 us
+     - 0.0053 %
+     - 5 %
+   * - ss_hot
+     - 1635 us
+     - 0.00014 %
+     - 5 %
+   * - ff_hot
+     - 978 us
+     - 0.00026 %
+     - 5 %
+
+A change of ib_code restarts the count. The slowest settle stays inside the
+default count of 3.28 ms, and a count of 2^14 cycles (1.64 ms) would not
+cover code 0 at ss_cold.
+
+10.5 Supply currents
+--------------------
+
+The supply currents are given in the next table. The bank's figures are the
+whole bank's supply current divided by eight, with the routed
+bank_sequencer from the flow and clk at 10 MHz (bank_supply, run B), so
+they include an eighth of the generator and of the logic. The generator's
+own current is from run D.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Current
+     - Condition
+     - Value
+     - Run
+   * - Bank, active, per channel
+     - tt, 27 C, 1.2 V
+     - 559.8 uA (limit 1200 uA)
+     - B
+   * - Bank, sleep, per channel
+     - tt, 70 C, 1.32 V
+     - 589.5 nA (limit 1000 nA)
+     - B
+   * - bias_gen, active
+     - tt, 27 C, 1.2 V
+     - 83.2 uA (67.1 to 107.5 uA over the corners)
+     - D
+   * - bias_gen, sleep
+     - tt, 27 C, 1.2 V
+     - 1.07 uA
+     - D
+   * - bias_gen, sleep
+     - tt, 70 C, 1.32 V
+     - 1.23 uA
+     - D
+   * - One channel alone with its wake_sequencer, active
+     - tt, 27 C, 1.2 V
+     - 556.4 uA
+     - A
+   * - One channel alone with its wake_sequencer, sleep
+     - tt, 70 C, 1.32 V
+     - 353 nA
+     - A
+
+The sleep current of the bank per channel exceeds that of the channel alone
+by about 240 nA, of which 150 nA is an eighth of the generator's sleep
+current (run D). The rest lies between an eighth of the routed
+bank_sequencer with its clock tree and the channel's own wake_sequencer,
+which were not measured apart. bank_supply simulates
+channel 0 beside the generator and the routed sequencer, with the other
+seven slices into loads at channel 0's pin voltages, and takes the bank's
+current as the supply's current plus seven times channel 0's own meter,
+which holds at tt where the channels are identical.
+
+10.6 Limits of the bank data
+----------------------------
+
+The bank's figures leave out the following.
+
+- bias_gen and the bank are not drawn. The generator is simulated from its
+  schematic and every ib and ibias wire is an estimate, so the drawn
+  coupling of the ib wires to the ibias and control lines (0.2 fF aim) is
+  not in any figure yet.
+- bank_req reads Req at codes 7 and 15 as the transimpedance at 0.1 Hz at
+  the operating point. Code 0 is not measured on the bank, because no
+  operating point of eight channels on the generator was found there with
+  KLU. Section 10.3 gives code 0 on one channel.
+- The mismatch of the bank is taken over 10 fixed-seed samples of bank_req
+  at ss_cold and ss_hot each. The other bank rows are judged without
+  mismatch.
+- bank_supply simulates channel 0 beside the generator and the routed
+  sequencer, and counts the seven other channels as copies of channel 0,
+  which holds at tt only. Its sleep run is made at 1.32 V and its ACTIVE
+  run at 1.2 V.
+- The seven quiet outputs of bank_function carry the aggressor's 1 MHz at
+  the same level within 0.01 dB, which points to a path common to them. The
+  shared supply and the generator's gate lines both carry about 20 uV at
+  1 MHz at tt (a scratch copy of bank_function that also saved those
+  nodes), and which of them dominates was not isolated.
+- bias_start runs the generator into the drawn bias_mirror and boost_leg of
+  eight channels with their ib wires, not into whole channels.

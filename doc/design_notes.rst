@@ -6,7 +6,9 @@ Each note records a design failure met on the way, its cause and its fix.
 Figures come from the schematic (xschem netlists of the leaves under the
 hand-written top level) unless a note says otherwise. Scratch runs are named
 as such. Every other figure is from the project's benches run by
-``signoff sim signoff/channel.toml BENCH``.
+``signoff sim signoff/channel.toml BENCH``, or for the bank (notes 23 to 28)
+by ``signoff sim signoff/bank.toml BENCH`` and ``signoff run
+signoff/bank.toml``.
 
 1. The 2 nA mirror in thin oxide
 ================================
@@ -398,7 +400,7 @@ point at ss_cold, at ss_hot and ff_hot with the pins held ACTIVE, nor in
 the mismatch samples, while the default solver did. Gmin stepping met
 singular pivots at nodes inside the kit's MOS models and the channels'
 buffers. 1e11 Ohm from every node to ground let it converge, but moved Req
-at ss_cold from 340.7 to 317.2 MOhm, so it was dropped. A pivot threshold of
+at ss_cold from 340.7 to 317.2 MOhm (scratch run), so it was dropped. A pivot threshold of
 0.1 makes gmin stepping converge with KLU, and Req at ss_cold then agrees
 with the default solver (340.75 against 340.75 MOhm). Every bank deck runs
 KLU with pivrel = 0.1.
@@ -421,7 +423,7 @@ against 340.1 MOhm from that bench at 0 C.
 
 The first supply deck held all eight extracted channels with the routed
 bank_sequencer (293 cells, 46 flops) and took about 9 minutes for each
-microsecond of transient. With KLU the transient stopped at the first cell
+microsecond of transient (scratch run). With KLU the transient stopped at the first cell
 edges after the reset release with the timestep too small, at the node
 between the supply's resistor and its inductor, with either pivot threshold
 and with 10 Ohm across the inductor. The 10 Ohm in the other bank decks in
@@ -440,3 +442,25 @@ window starts at 0.6 us, after the count of one cycle, because from 0.4 us
 its halves differed by 536 nA. Each run takes about 6 minutes, so the deck
 makes the sleep run above 1.25 V, where bank_sleep is judged, and the
 ACTIVE run below.
+
+27. Dummy loads of the bank sequencer's clock tree
+==================================================
+
+The first stock-flow run of bank_sequencer failed the flow check with two
+unannotated drivers, clkload0 and clkload1, dummy loads that clock-tree
+synthesis inserts with no output net. The bank's run now passes the stock
+tree arguments with -dont_use_dummy_load added (CTS_ARGS in flow/config.mk,
+for bank_sequencer alone), and wake_sequencer's run is unchanged. The bank
+flow then reports no violation, 0.403 ns of slack at the slow corner and
+0.136 ns at the fast one (hold in both).
+
+28. Req of two channels in one DC sweep
+=======================================
+
+The first req_temperature deck held the channel on the generator and the
+one on the fixed 2 nA in one circuit at the reltol of 1e-5 of the channel's
+req bench. Newton failed at every sweep point, the run took 18 minutes and
+gave a slope of -7458 MOhm. At a reltol of 1e-4 the deck gives Req within
+0.01 % of decks that hold only one of the channels at 1e-5 (338.32 against
+338.31 MOhm on the generator and 311.30 against 311.29 MOhm on the fixed
+2 nA, ss at 27 C), and benches/req_temperature.sp runs at 1e-4.

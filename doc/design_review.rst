@@ -283,8 +283,11 @@ itself and are repaired in it.
        at code 7 alone.
      - The channel's supply bench; the time of the whole CI run in the
        README. The bank's transients hold the pins at the operating point,
-       run with KLU and the d_cosim sequencer, and bank_supply makes one
-       window a point with the routed sequencer (design notes 24 and 25).
+       run with KLU and the d_cosim sequencer, bank_req takes one AC run a
+       code, and bank_supply makes one window a point with the routed
+       sequencer (design notes 24 to 26). The clean-clone CI run at
+       c20baef took 23.9 minutes on 8 cores and 98.7 minutes of CPU time
+       with the bank.
    * - 17
      - The channel's ibias pin runs out of compliance at ss_cold
      - The pin enters through XSI (2 um by 0.13 um, gate at vdd) above the
@@ -307,7 +310,8 @@ itself and are repaired in it.
      - I_B moved by a factor of 3 to 200 for 13 to 100 us
      - Every ib wire runs between two vss shields, and the drawn coupling
        figures include the ib wires against ibias and every control line.
-     - The coupling figures of the drawn bank (bank, not built yet)
+     - The coupling figures of the drawn bank (not drawn yet, the row
+       ``bank_layout`` of signoff/pending)
    * - 19
      - The core current comes from DIBL, not from the plan's formula
      - With the pair's bodies on vss, U_T ln(K)/R_S gives 0.385 uA, and the

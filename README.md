@@ -93,7 +93,7 @@ schematic. The worst value over the corners tt, ss_cold, ss_hot and ff_hot
 (and over 30 and 10 fixed-seed mismatch samples at ss_cold and ss_hot) is
 given. The rows of the model are made by the real-number model with
 parameters from block simulations of the extraction at each corner (section
-3.1), and the three flow rows by the routed sequencer (section 6.1).
+3.1), and the three flow rows by the routed sequencer (section 7.1).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -146,8 +146,8 @@ switches hold the channel's pins at their ACTIVE levels from the operating
 point, averaged over six periods after the sequencer takes the pins over.
 Each window prints its figure only when the state is right and its two
 halves agree. The same deck gave 205.1 nA in sleep at 27 C and 1.2 V. What is
-not met or not built is listed in `signoff/pending`, which holds the bank
-alone.
+not met or not built is listed in `signoff/pending`, which holds two items
+of the bank (its code-0 Req and its layout) and nothing of the channel.
 
 Every bench feeds ib and ibias from PMOS mirrors on the channel's own vdd
 (`benches/rig.inc`), as a bias generator on the chip will, so the pins'
@@ -361,38 +361,161 @@ Two commands build and check the channel from source:
 `make` prints the transimpedance at 1 MHz (tz_1mhz_kohm) from a transient in
 which the sequencer wakes the drawn channel. The benches are plain ngspice
 decks in `benches/`. One bench at one corner runs as
-`signoff sim signoff/channel.toml BENCH --corner tt --samples 0`. The other
-targets are listed in the next table.
+`signoff sim signoff/channel.toml BENCH --corner tt --samples 0`, and a bench
+of the bank as `signoff sim signoff/bank.toml BENCH --corner tt --samples 0`.
+The other targets are listed in the next table.
 
 | Target | Does |
 |---|---|
 | layout | the GDS of every leaf and of channel in build/layout |
-| flow | the sequencer through the stock OpenROAD flow into build/flow, then its routed figures (`tools/sequencer_flow.py`) |
+| flow | wake_sequencer and bank_sequencer through the stock OpenROAD flow into build/flow, then their routed figures (`tools/sequencer_flow.py [bank_sequencer]`) |
 | rules | LU.b and the wide-line space measured on channel (`tools/rule_check.py`) |
 | coupling | the drawn coupling from the control lines to in, vp, gen1 and gen2 (`tools/coupling.py`) |
 | mismatch | req on the extraction over 300 fixed-seed samples at ss_cold and ss_hot, outside CI |
 | crossings | the shortest bench of each block at the crossings of the ranges, outside CI |
 | limits | the limits of use of the datasheet (bias pin compliance, supply rejection, overload recovery, wake with a non-quiet input) at every corner into build/limits/summary.txt, outside CI; `make -j4 limits` runs the corners side by side |
 | curves | the plots in doc/plots from the records of ac (four corners), noise, req, req_tune and wake (tt), outside CI (`tools/curves.py`) |
+| bank_curves | Req of one channel on bias_gen against temperature (ss, 1.08 V, 0 to 70 C) beside one on a fixed 2 nA, and against ib_code at tt, into doc/plots, outside CI (`benches/bank_curves.toml`) |
 
-## 6. Sign-off
+## 6. Bank of eight channels
+
+The bank is eight drawn channels that share one bias generator `bias_gen`
+and one sequencer `bank_sequencer`, so that one control step wakes them
+together. The generator is a weak-inversion beta multiplier whose current
+I_P = U_T ln(8)/R_S comes from fourteen rppd units, so every channel's I_B,
+a fixed fraction of I_P set by the 4-bit ib_code, is proportional to
+absolute temperature. U_T then cancels in Req = N (W_B/W) U_T/(2 I_B), and
+Req follows an rppd resistance. Each channel receives its own I_B and ibias
+on wires of its own, from PMOS slices of identical units, so IR drop along
+the bank moves nothing. The core and the I_B path stay on in sleep, so the
+channels' ib nodes do not move across pd, and the ibias path follows pd.
+
+```
+           +------------------------- bias_gen -------------------------+
+           | bias_core: NMOS pair 1:8 (thick oxide, cascoded drains),    |
+           |            R_S 140 kOhm of rppd, PMOS mirror, start-up     |
+ ib_code --+--> bias_dac: I_P/8 into 24 sink units, (code + 1) units   |
+ pd -------+--> steered into the I_B master, ibias master cut by pd     |
+           |    bias_slice x 8: one I_B unit, eight ibias units         |
+           +---+-------------+------------- ... -------------+----------+
+               | ib0, ibias0 | ib1, ibias1                    | ib7, ibias7
+           [channel 0]   [channel 1]        ...          [channel 7]
+               ^ pd, reset, boost (shared)
+ clk, rst_n, sleep, ib_code, bias_exp --> bank_sequencer --> pd, reset, boost, code
+```
+
+The generator's leaves are listed in the following table. Each is a
+hand-written `cells/NAME.net` with the reason for every size, turned into an
+xschem schematic by `tools/leaf_schematic.py`, and netlisted like the
+channel's leaves. The tops `spice/bias_gen.spice` and `spice/bank.spice` are
+hand-written. The generator and the bank are not drawn yet, so every bank
+bench carries each ib and ibias wire as an estimated pi section
+(`benches/bank_wire.inc`: Metal2 between two vss shields, 0.17 fF/um and
+0.3 Ohm/um, 157 to 1648 um long).
+
+| Cell | Contents |
+|---|---|
+| bias_core | NMOS pair of ratio 8 in thick oxide, lv NMOS cascodes that hold the pair's drains equal, R_S from fourteen 10 kOhm rppd units and two dummies, 1:1 PMOS mirror onto pgate, start-up branch |
+| bias_dac | I_P/8 into a line of 24 thick-oxide sink units (2 nA each at 27 C), one unit always on and 1, 2, 4 and 8 units steered by ib_code into the I_B master (eight slice units) or into vdd, a follower on ibgate, the ibias master (I_P/4 times 25/2 into one ibias unit) cut by pd, ipgate parked at vdd in sleep |
+| bias_slice | one channel's sources: one I_B unit (lv PMOS 2 um by 6 um) and eight ibias units (2 um by 1 um) |
+
+The pins of the bank and of its sequencer are given in the next table.
+
+| Pin | Direction | Nominal | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) | one supply for the bank |
+| in0 to in7 | analog | vcm | probe inputs |
+| out0 to out7 | analog | vcm, 0.4 Vpp in band | outputs into 1 pF each |
+| pd, reset, boost | input to bank | | from bank_sequencer, to every channel, pd also to bias_gen |
+| ib_code0 to ib_code3 | input to bank | 7 | I_B = (ib_code + 1)/8 x 2 nA at 27 C, from the sequencer's register |
+| clk, rst_n, sleep | sequencer | 10 MHz | as wake_sequencer |
+| ib_code[3:0] | sequencer | 7 | registered into code[3:0] |
+| bias_exp[3:0] | sequencer | 15 | bias-settle count of 2^bias_exp clock cycles, static |
+| boost_cycles[5:0], settle_cycles[5:0] | sequencer | 32, 48 | as wake_sequencer |
+| pd, boost, reset, ready, code[3:0] | sequencer outputs | | to the bank |
+
+bank_sequencer registers ib_code and holds the wrapped, unchanged
+wake_sequencer in SLEEP for 2^bias_exp cycles after rst_n is released and
+after every change of ib_code, whatever sleep says, because the channels'
+ib nodes charge at I_B alone (review finding 15). The compare of the pins
+against the register is combinational and opens the clock gate, so no
+flop is clocked in SLEEP or in ACTIVE once the count has ended. After a
+reset the register holds 0 and loads ib_code three clock edges after
+rst_n rises, and the count runs from that edge.
+
+### 6.1 Results of the bank
+
+The rows of the bank are given in the following table, with their worst
+value over the corners tt, ss_cold, ss_hot and ff_hot and the 10 fixed-seed
+mismatch samples of bank_req at ss_cold and ss_hot each. Every figure was
+made by the `signoff run signoff/bank.toml` of `.ci/run` on a clean clone
+at commit c20baef on 2026-12-25, on eight channels from the extraction of the drawn channel, the
+generator from its schematic and the estimated wires. signoff marks these
+rows as met on the schematic, because the generator is not drawn.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| bank_function_tt, worst channel's transimpedance error at 1 MHz after the sequencer wakes all eight | at most 1.5 dB | 0.140 dB | tt |
+| bank_function | at most 1.5 dB | 0.975 dB | ss_hot |
+| bank_crosstalk (own row), 1 MHz at the worst quiet output against channel 3 at 0.4 Vpp | at most -60 dB | -68.0 dB | ff_hot |
+| bank_req_low, bank_req_high, Req of the eight channels at ib_code 7 | 100 to 1000 MOhm | 233.9 to 341.5 MOhm | ff_hot, ss_cold |
+| bank_req_low_mismatch, bank_req_high_mismatch, 10 samples each | 100 to 1000 MOhm | 290.3 to 418.7 MOhm | ss_cold |
+| req_code15_mohm (printed, no limit), least Req at ib_code 15 | | 127.2 to 171.0 MOhm | ff_hot, ss_cold |
+| bank_wake, worst channel's error 20 us after sleep falls | at most 5 mV | 2.10 mV | ff_hot |
+| bank_active, supply current per channel | at most 1200 uA | 559.8 uA | tt |
+| bank_sleep, supply current per channel at 70 C and 1.32 V | at most 1000 nA | 589.5 nA | tt |
+| bias_start, error of the sinks at the end of the count | at most 5 % | 0.0053 % (last sink within 5 % after 2449 us) | ss_cold, code 0, 1 us ramp |
+| bank_sequencer_bench, failures | 0 | 0 of 359 checks | tt |
+| bank_sequencer_reset, unknown outputs after reset | 0 | 0 of 9 points | tt |
+| bank_flow_violations | 0 | 0 | slow, fast |
+| bank_flow_slack_slow | at least 0 ns | 0.403 ns, hold | slow, 1.08 V, 125 C |
+| bank_flow_slack_fast | at least 0 ns | 0.136 ns, hold | fast, 1.32 V, -40 C |
+
+bank_req reads Req as the transimpedance at 0.1 Hz at each channel's
+operating point, which agrees with the DC slope of one channel on the
+generator within 0.2 % (design note 25). The spread of the mismatch samples
+is that of the I_B slices and of each channel's own mirror together. Its code 0 is not measured on the
+bank, because no operating point of eight channels was found there
+(signoff/pending); on one channel the generator gives 2277 MOhm at code 0
+and 152.1 MOhm at code 15 at tt (`make bank_curves`). bank_function drives
+channel 3 alone to 0.4 Vpp at 1 MHz for three periods before the others,
+and bank_crosstalk is the 1 MHz tone of the worst quiet output against it,
+after a straight-line fit over the window is taken out. The seven quiet
+outputs carry the same tone within 0.01 dB, which points to a path common to
+them, the shared supply and the generator's gate lines, which carry about
+20 uV at 1 MHz (a scratch copy of bank_function at tt that also saved those
+nodes). bank_supply simulates channel 0 with its wires beside the
+generator and the routed bank_sequencer, and the generator's seven other
+slices into loads at channel 0's pin voltages. At tt the eight channels are
+identical, so the bank's current is the supply's current plus seven times
+channel 0's own meter, divided by eight for the figure. A transient of eight
+extracted channels with the routed sequencer took about 9 minutes a
+microsecond.
+
+## 7. Sign-off
 
 The project needs `signoff`, its sign-off command, which is installed on the
 machine and in CI. The last line that `signoff run` prints is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
-is listed in `signoff/pending`, which CI prints. Its two configurations are
-listed in the following table.
+is listed in `signoff/pending`, which CI prints. Its three configurations
+are listed in the following table.
 
 | Configuration | Kind | Judges | Verdict now |
 |---|---|---|---|
 | signoff/channel.toml | models | every row of `signoff/channel.limits.toml` at every corner and mismatch sample, on the extraction of channel, with the model, model_leak, sequencer and sequencer_flow command benches; the replica-width, divider and early-reset faults | SIGNOFF PASS |
 | signoff/channel_layout.toml | analog | DRC, LVS, extraction and LEF of every drawn cell, tz_band on channel alone (`signoff/channel_layout.limits.toml`); the well-join fault | SIGNOFF PASS |
+| signoff/bank.toml | models | every row of `signoff/bank.limits.toml` and the project's row bank_crosstalk, on eight extracted channels and the generator's schematic, with the bank_sequencer and bank_sequencer_flow command benches; the start-up, slice and settle-count faults | SIGNOFF PASS |
 
-A whole `.ci/run` on a clean clone (commit deea90d, HOME pointing at an
-empty folder) ended SIGNOFF PASS on both configurations on 2026-12-25. It
-took 10.9 minutes on 8 cores and 58.7 minutes of CPU time (the user time of
-`time bash .ci/run`, 3520 s). CI may run on 2 cores, and stops a run after
-120 minutes.
+A whole `.ci/run` on a clean clone (commit c20baef, HOME pointing at an
+empty folder) ended SIGNOFF PASS on all three configurations on
+2026-12-25. It took 23.9 minutes on 8 cores and 98.7 minutes of CPU time
+(the user time of `time bash .ci/run`, 5921 s), of which the bank's
+configuration took 13.1 minutes of its wall time (spec 695 s, faults
+91 s). CI may run on 2 cores,
+and stops a run after 120 minutes. The channel's figures in section 3 come
+from the earlier clean-clone run at deea90d. The bank added files and
+changed none of the channel's cells, layouts or benches, and this run gave
+every figure of signoff/channel.toml equal to that run's.
 
 The planted faults are patches in `tests/faults/`. The replica-width fault
 draws replica XMP1 as one finger in the layout and the schematic together,
@@ -415,7 +538,19 @@ on entering BOOST, and the sequencer bench counts 980 failures with it
 draws the n-well of XM2 into that of XM1, which joins in to vp, and LVS of
 feedback catches it.
 
-### 6.1 Sequencer through the stock flow
+The bank's three faults are patches in `tests/faults/` as well. The
+start-up slip ties the gate of the start-up device XMS of bias_core to vss,
+so the start-up branch never injects. bias_start catches it at ss_cold,
+where the core never starts and the sinks end 100 % short (0.0003 % or less
+at the other corners). At tt, ss_hot
+and ff_hot the leakage of the thick-oxide pair still starts the core within
+the count, so the row holds there (design note 23). The slice slip draws
+the I_B source of channel 5's slice as four units, and bank_req_low catches
+it at every corner, because that channel's Req falls to 66 to 86 MOhm. The settle-count
+fault ends the bias-settle count one cycle early, and the bank_sequencer
+bench counts 47 failures with it.
+
+### 7.1 Sequencer through the stock flow
 
 The sequencer is placed and routed by the stock OpenROAD-flow-scripts in
 $FLOW_HOME on their ihp-sg13g2 platform. `make flow` runs
@@ -483,7 +618,7 @@ setup slack is that of the 20 ns bound on rst_n.
 A whole run of the flow takes about a minute on two cores, and a call with
 nothing changed about 5 s.
 
-## 7. Requirements
+## 8. Requirements
 
 The flow runs on ngspice 45 with the OSDI models of the IHP SG13G2 PDK under
 $PDK_ROOT, xschem, Magic, Icarus Verilog 13 (with ngspice's ivlng
@@ -494,7 +629,7 @@ patch and Python's venv module from the distribution, and numpy, pytest,
 klayout and matplotlib into a virtual environment under `build/`, and checks
 that the rest is present, OpenROAD and $FLOW_HOME included.
 
-## 8. Licence
+## 9. Licence
 
 The project is released under the Apache License, Version 2.0, the licence
 of the IHP SG13G2 PDK. Its text is in `LICENSE`.
