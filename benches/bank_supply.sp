@@ -62,7 +62,7 @@ xwp7 ipg7 ibias_load vss bank_wire length={wire7}
 * register loads three edges after the reset release, the count ends one
 * edge later and pd falls three edges after that, at 0.71 us, so the
 * sequencer takes the pins over at 0.75 us. bank_sleep is judged at 1.32 V and
-* bank_active at 1.2 V, and each run takes about 6 minutes, so the deck
+* bank_active at 1.2 V, and each run takes 6 to 10 minutes, so the deck
 * makes the sleep run above 1.25 V and the ACTIVE run below.
 .param active={vdd < 1.25 ? 1 : 0}
 vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)

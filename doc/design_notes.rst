@@ -394,7 +394,8 @@ and bank_req check that every output sits within 50 mV of half supply at
 the operating point before they print a figure.
 
 KLU runs the bank's transients in a third of the time of the default
-solver (7.5 against more than 16 minutes for one function run at tt). With
+solver (7.5 against more than 16 minutes for one function run at tt, scratch
+runs). With
 its default pivot threshold (pivrel of 1e-3) it still found no operating
 point at ss_cold, at ss_hot and ff_hot with the pins held ACTIVE, nor in
 the mismatch samples, while the default solver did. Gmin stepping met
@@ -439,7 +440,7 @@ ACTIVE only after the code register, the count and the synchronizer (0.71
 us), so the channel slept and woke again inside the window. The pins are
 now handed over at 0.75 us and the window runs from 0.8 us. The sleep
 window starts at 0.6 us, after the count of one cycle, because from 0.4 us
-its halves differed by 536 nA. Each run takes about 6 minutes, so the deck
+its halves differed by 536 nA. Each run takes 6 to 10 minutes, so the deck
 makes the sleep run above 1.25 V, where bank_sleep is judged, and the
 ACTIVE run below.
 
