@@ -63,8 +63,8 @@ bdc7 0 dc7 i = v(out7) * v(unit)
 rdc7 dc7 0 1
 
 * Mismatch sensor. The two bench diodes are equal unless the run draws a
-* mismatch sample, and codes 0 and 15 are solved only when they are equal,
-* so that the mismatch samples run at code 7 alone.
+* mismatch sample, and code 15 is solved only when they are equal, so that
+* the mismatch samples run at code 7 alone.
 isense_a sense_a 0 dc -1u ac 1
 isense_b sense_b 0 dc -1u ac 1
 xsense_a sense_a sense_a 0 0 sg13_lv_nmos w=1u l=1u ng=1

@@ -16,9 +16,9 @@ rsrc7 src_all src7 1m
 
 * clock, reset and sleep through 50 Ohm; sleep falls at 5 us
 * The clock runs for 110 periods from 4.01 us. The bias-settle count of
-* 2^2 cycles ends at about 4.6 us, before sleep
-* falls, and the sequencer holds SLEEP before the clock starts and ACTIVE
-* after it stops, so the other edges would only cost time.
+* 2^2 cycles ends at about 4.6 us, before sleep falls, and the sequencer
+* holds SLEEP before the clock starts and ACTIVE after it stops, so the
+* other edges would only cost time.
 vclk clk_s 0 pulse(0 {vdd} 4.01u 1n 1n 49n 100n 110)
 vrst rst_n_s 0 pulse(0 {vdd} 100n 1n 1n 1 2)
 vslp sleep_s 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)

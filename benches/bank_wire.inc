@@ -5,7 +5,7 @@
 * estimate: Metal2, 0.3 um wide, between two vss shields at least space,
 * 0.17 fF/um to the shields and substrate and 0.3 Ohm/um, as one pi section.
 * The channels are stacked 213 um apart with bias_gen at the end of the
-* column, so the wire to channel k is 213 * (k + 0.5) + 50 um long, 0.26 pF
+* column, so the wire to channel k is 213 * (k + 0.5) + 50 um long, 0.28 pF
 * for the far channel.
 
 .subckt bank_wire near far vss length=1000

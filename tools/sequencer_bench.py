@@ -145,9 +145,6 @@ def run(params_path, workdir, rtl=RTL, bench=BENCH, timeout=TIMEOUT):
     params = Path(params_path).resolve()
     if not params.is_file():
         raise BenchError(f"parameter file {params} not found")
-    for model in CELL_MODELS:
-        if not model.is_file():
-            raise BenchError(f"kit cell model missing: {model}")
     return simulate(TOP, [bench, rtl, MODEL], workdir, [f"+channel_params={params}"], timeout)
 
 
