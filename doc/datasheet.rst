@@ -463,7 +463,7 @@ supply meter leaves out.
      - at most 20
      - extracted leaves
      - A
-   * - largest move of ib from its ACTIVE operating point, from sleep falling to 20 us later
+   * - largest move of ib from its ACTIVE operating point, from sleep falling to 20 us later, after 20 us of sleep from ACTIVE; after a long sleep, with gen1 and gen2 near 0 V, ib dips at the first boost edge by more than 3 mV, which fails this row
      - every corner
      - 1.000
      - 1.68

@@ -289,18 +289,26 @@ wiring: the ib and ibias lines ran side by side on Metal2 for 120 um at
 wake together with the first boost edge. With that capacitor taken out of a
 copy of the extraction, the figure fell to 1.6 mV. A vss shield on Metal2
 now runs between the two lines, and the wake bench prints ib_excursion_mv,
-at most 1.69 mV at ss_cold on the extraction (project row, at most 3 mV).
+at most 1.69 mV at ss_cold on the extraction (project row, at most 3 mV)
+after its 20 us of sleep from ACTIVE.
 
 Steering the idle current into a node held near the generator voltage was
 not taken. With a fixed gate, that node must sit above the mirror drain
 plus the cascode's saturation voltage and well below gen1's boost voltage,
 which leaves no room at ss_cold. The remaining figure has two parts that
-no sizing removes. gen1 and gen2 sit near 0 V in sleep, so at the first
-boost edge the cascode's drain collapses and the mirror drain dips by about
-80 mV for tens of nanoseconds, a spike of -1.5 mV on ib. At ss_cold gen1 in
-BOOST is only 40 mV above the mirror drain, so the cascode is in triode
-there and the drain moves by 17 mV between idle and BOOST (+1.2 mV on ib at
-the falling edge). The mirror itself stays saturated at every corner, with
+no sizing removes. At the first boost edge the cascode's drain collapses
+towards the generator voltage and the mirror drain dips by about 80 mV for
+tens of nanoseconds, a spike of -1.5 mV on ib in the wake bench, where
+gen2 after 20 us of sleep still sits near its active voltage (about 0.45 V
+at tt). After a long sleep gen1 and gen2 sit near 0 V, and at that edge ib
+dips for about 30 ns by more than 3 mV at tt and ss_cold, and further at
+ff, 1.32 V, 0 C, which fails the project row (``ib_long_sleep`` of
+signoff/pending). These figures come from scratch runs of the wake deck on
+the extraction held in sleep until the sleep state settled; the dip is the
+same with the control pins driven from sources with 2 ns edges and with
+the time step halved. At ss_cold gen1 in BOOST is only 40 mV above the
+mirror drain, so the cascode is in triode there and the drain moves by
+17 mV between idle and BOOST (+1.2 mV on ib at the falling edge). The mirror itself stays saturated at every corner, with
 at least 0.157 V across it at ss_hot.
 
 21. The OTA tail in triode at the slow corners

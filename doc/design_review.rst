@@ -374,8 +374,11 @@ next table.
      - Wake error and boost ratio depend on a transient of I_B
      - A thin-oxide cascode holds each mirror drain near 0.2 V, and
        a vss shield now separates the ib and ibias lines, which coupled
-       5.1 fF (design note 20). ib moves by at most 1.69 mV (ss_cold,
-       wake on the extraction), 2.17 mV in the worst of 10 mismatch
-       samples.
-     - ib_excursion (project row, wake bench) at every corner, with wake
-       and boost_off
+       5.1 fF (design note 20). After 20 us of sleep from ACTIVE ib
+       moves by at most 1.69 mV (ss_cold, wake on the extraction), 2.17 mV
+       in the worst of 10 mismatch samples. After a long sleep, with gen1
+       and gen2 near 0 V, ib dips at the first boost edge by more than
+       3 mV, which fails the project row (``ib_long_sleep`` of
+       signoff/pending).
+     - ib_excursion (project row, wake bench, 20 us of sleep) at every
+       corner, with wake and boost_off; no bench holds a long sleep

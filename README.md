@@ -110,7 +110,7 @@ parameters from block simulations of the extraction at each corner (section
 | stability, phase margin | at least 45 deg | 83.2 deg | ff_hot | extracted leaves, ideal top wiring |
 | stability_reset | at least 45 deg | 83.6 deg | ff_hot | extracted leaves, ideal top wiring |
 | wake_from_rails (own row), vcm at 0 or vdd when sleep falls | at most 5 mV | 1.41 mV | ff_hot, vcm at 0 | extracted |
-| ib_excursion (own row), largest move of ib through the wake | at most 3 mV | 1.69 mV | ss_cold | extracted |
+| ib_excursion (own row), largest move of ib through the wake, after 20 us of sleep from ACTIVE | at most 3 mV | 1.69 mV; after a long sleep, with gen1 and gen2 near 0 V, ib dips at the first boost edge by more than 3 mV, missed (design note 20) | ss_cold | extracted |
 | ibias_pin (own row), ibias pin voltage at 10 uA | at most 0.6 V | 0.418 V | ss_cold | extracted |
 | tail_margin (own row), VDS less VDSAT of the OTA tail | at least 30 mV | 43.7 mV | ss_cold | extracted |
 | sink_margin (own row), VDS less VDSAT of the OTA sink at the low peak of 0.4 Vpp | at least 30 mV | 179 mV | ss_hot | extracted |
@@ -147,7 +147,8 @@ point, averaged over six periods after the sequencer takes the pins over.
 Each window prints its figure only when the state is right and its two
 halves agree. The same deck gave 205.1 nA in sleep at 27 C and 1.2 V. What is
 not met or not built is listed in `signoff/pending`, which holds two items
-of the bank (its code-0 Req and its layout) and nothing of the channel.
+of the bank (its code-0 Req and its layout) and one of the channel (the move
+of ib at the first boost edge after a long sleep).
 
 Every bench feeds ib and ibias from PMOS mirrors on the channel's own vdd
 (`benches/rig.inc`), as a bias generator on the chip will, so the pins'
@@ -158,7 +159,8 @@ holds bench copies of the OTA's tail XM5, sink XM7 and input device XM1,
 with their drawn sizes, at the terminal voltages of the extraction's
 operating point and reads their saturation voltages (the sink at the low
 peak of a 0.4 Vpp swing). The wake bench prints the largest move of ib from
-its ACTIVE operating point through the wake (design notes 20 and 21).
+its ACTIVE operating point through the wake that ends its 20 us of sleep
+(design notes 20 and 21).
 
 The rows wake_from_rails and boost_off are the project's own. In the first
 (review finding 1) a bench switch holds the vcm filter at 0 V or at vdd
