@@ -308,8 +308,9 @@ the extraction held in sleep until the sleep state settled; the dip is the
 same with the control pins driven from sources with 2 ns edges and with
 the time step halved. At ss_cold gen1 in BOOST is only 40 mV above the
 mirror drain, so the cascode is in triode there and the drain moves by
-17 mV between idle and BOOST (+1.2 mV on ib at the falling edge). The mirror itself stays saturated at every corner, with
-at least 0.157 V across it at ss_hot.
+17 mV between idle and BOOST (+1.2 mV on ib at the falling edge). The
+mirror itself stays saturated at every corner, with at least 0.157 V across
+it at ss_hot.
 
 21. The OTA tail in triode at the slow corners
 ==============================================
