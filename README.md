@@ -98,7 +98,7 @@ parameters from block simulations of the extraction at each corner (section
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | tz_band, deviation from 1/(2 pi f Cf), 100 kHz to 10 MHz | at most 3 dB | 0.97 dB | ss_hot | extracted |
-| req, Req at 2 nA | 100 to 1000 MOhm | 286 to 351 MOhm | ss_cold, ss_hot | extracted |
+| req, Req at 2 nA | 100 to 1000 MOhm | 285 to 351 MOhm | ss_cold, ss_hot | extracted |
 | req_mismatch, 30 samples each | 100 to 1000 MOhm | 229 to 391 MOhm | ss_cold, ss_hot | extracted |
 | noise, input current noise at 1 MHz | at most 300 fA/rtHz | 96 fA/rtHz | ss_hot | extracted |
 | wake, error 20 us after sleep falls | at most 5 mV | 1.40 mV | ff_hot | extracted |
@@ -508,16 +508,18 @@ are listed in the following table.
 | signoff/channel_layout.toml | analog | DRC, LVS, extraction and LEF of every drawn cell, tz_band on channel alone (`signoff/channel_layout.limits.toml`); the well-join fault | SIGNOFF PASS |
 | signoff/bank.toml | models | every row of `signoff/bank.limits.toml` and the project's row bank_crosstalk, on eight extracted channels and the generator's schematic, with the bank_sequencer and bank_sequencer_flow command benches; the start-up, slice and settle-count faults | SIGNOFF PASS |
 
-A whole `.ci/run` on a clean clone (commit c20baef, HOME pointing at an
+A whole `.ci/run` on a clean clone (commit ed7012f, HOME pointing at an
 empty folder) ended SIGNOFF PASS on all three configurations on
-2026-12-25. It took 23.9 minutes on 8 cores and 98.7 minutes of CPU time
-(the user time of `time bash .ci/run`, 5921 s), of which the bank's
-configuration took 13.1 minutes of its wall time (spec 695 s, faults
-91 s). CI may run on 2 cores,
-and stops a run after 120 minutes. The channel's figures in section 3 come
-from the earlier clean-clone run at deea90d. The bank added files and
-changed none of the channel's cells, layouts or benches, and this run gave
-every figure of signoff/channel.toml equal to that run's.
+2026-12-25. It took 30.4 minutes on 8 cores and 124 minutes of CPU time
+(the user time of `/usr/bin/time -v bash .ci/run`, 7439 s); the bank's spec
+check took 894 s and its faults 114 s, the channel's 506 s and 39 s. The
+earlier clean-clone run at c20baef took 98.7 minutes of CPU time (5921 s)
+for the same benches; the cause of the difference was not looked into.
+CI may run on 2 cores, where 124 minutes of CPU time take at least
+62 minutes, and stops a run after 120 minutes. The
+channel's figures in section 3 come from the clean-clone run at deea90d.
+The electrical table of the datasheet written by `tools/datasheet_table.py`
+from the run at ed7012f is equal to the one written from that run.
 
 The planted faults are patches in `tests/faults/`. The replica-width fault
 draws replica XMP1 as one finger in the layout and the schematic together,
